@@ -7,9 +7,9 @@ CELLS := bias rgc_input mirror trim_array comparator level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test cal signoff clean
+.PHONY: all netlists rtl test cal signoff crossings clean
 
-all: netlists rtl
+all: netlists rtl build/netlist/core_loop.spice
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,10 @@ build/xschem/%.spice: xschem/%.sch
 	    -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+ /+ /' -e '/^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; exit 1; }
+
+build/netlist/core_loop.spice: netlist/core.spice netlist/wacrssi.spice netlist/core_loop.py
+	@mkdir -p build/netlist
+	$(PYTHON) netlist/core_loop.py netlist/core.spice netlist/wacrssi.spice $@
 
 rtl: build/rtl/trim_sar.vvp
 
@@ -38,6 +42,14 @@ cal: all
 
 signoff: all
 	signoff run signoff/wacrssi.toml
+
+# each block's shortest bench at the corners where the specification's ranges cross
+CROSSING_BENCHES := input_dc loop trim_step cmp_level zero startup
+CROSSING_CORNERS := ss_cold,ff_low_hot,ss_bcs,ff_wcs
+
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
+	    --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

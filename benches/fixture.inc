@@ -3,10 +3,9 @@ vsupply vdd 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
 vlogic vddd 0 pwl(0 {vddd*(1-ramp)} {tramp} {vddd})
 vreference vrefsrc 0 1.5
 rreference vrefsrc vref 1k
-ibiasref vdd ibias 1u
-rbiasref vdd ibias 10g
-irefcalsrc vdd iref_cal {irefcal}
-rrefcal vdd iref_cal 10g
+xbiasref vdd ibias bench_reference current=1u
+xrefcal vdd iref_cal bench_reference current={irefcal}
+.include reference.inc
 
 * photodiode: photocurrent, junction capacitance and series resistance, cathode at vdd
 ipd vdd pdanode {iin} ac 1

@@ -9,10 +9,9 @@ vddd vddd 0 {vddd}
 vref vref 0 1.5
 
 * reference currents into the pins
-iibias 0 ibias 1u
-ribias ibias 0 100meg
-iiref 0 iref_cal 1u
-riref iref_cal 0 100meg
+xbiasref vdd ibias bench_reference current=1u
+xrefcal vdd iref_cal bench_reference current=1u
+.include reference.inc
 
 * logic pins through a gate's output resistance
 vhigh high 0 {vddd}

@@ -1,6 +1,7 @@
 * loop: input loop gain by tian's method, broken at mc's gate
 
-.include ../netlist/wacrssi.spice
+.include $ROOT/netlist/wacrssi.spice
+.include $ROOT/build/netlist/core_loop.spice
 
 .param vddd=1.2 vout=1.5 cpd=2p
 
@@ -9,10 +10,9 @@ vddd vddd 0 {vddd}
 vref vref 0 1.5
 
 * reference currents into the pins
-iibias 0 ibias 1u
-ribias ibias 0 100meg
-iiref 0 iref_cal 1u
-riref iref_cal 0 100meg
+xbiasref vdd ibias bench_reference current=1u
+xrefcal vdd iref_cal bench_reference current=1u
+.include reference.inc
 
 * logic pins through a gate's output resistance
 vhigh high 0 {vddd}
@@ -39,7 +39,7 @@ cadc out 0 3p
 vadc adc 0 {vout}
 
 xtop vdd 0 vddd in vref ibias out iref_cal trim4 trim3 trim2 trim1 trim0
-+ range_sel cal strobe equalize cmp wacrssi
++ range_sel cal strobe equalize cmp wacrssi_loop
 
 .control
 set wr_singlescale

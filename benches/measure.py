@@ -210,3 +210,34 @@ def sar_code(above, bits=5):
         if above(code):
             code &= ~(1 << bit)
     return code
+
+
+# divider in calibration: the fixed group and 2 * code fingers reach the steering node, the
+# half element goes to vdd, and the output device is 29 unit fingers against 27
+DIVIDER_FIXED = 372
+DIVIDER_TOTAL = 435
+OUTPUT_RATIO = 29 / 27
+
+
+def calibration_ratio(code):
+    """Output over input current that the divider gives during calibration, before mismatch."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"code {code} is outside 0 to 31")
+    return OUTPUT_RATIO * (DIVIDER_FIXED + 2 * code) / DIVIDER_TOTAL
+
+
+def expected_code(reference_ua):
+    """The code that the search should end on for a reference current at 1 uA of input: the largest not above it."""
+    if not math.isfinite(reference_ua) or reference_ua <= 0:
+        raise ValueError(f"reference current {reference_ua} uA is not a positive number")
+    return max(0, min(31, math.floor((reference_ua / OUTPUT_RATIO * DIVIDER_TOTAL - DIVIDER_FIXED) / 2)))
+
+
+def code_miss(found, wanted):
+    """Codes between a code read from the logic's pins and the one wanted; both must be whole codes of 0 to 31."""
+    codes = []
+    for value in (found, wanted):
+        if not math.isfinite(value) or abs(value - round(value)) > 1e-6 or not 0 <= round(value) <= 31:
+            raise ValueError(f"{value} is not a code of 0 to 31")
+        codes.append(round(value))
+    return abs(codes[0] - codes[1])

@@ -8,15 +8,17 @@ from measure import read_table, settling_time
 STEP = 5e-6
 DARK = 200e-6
 
-RUNS = (
-    ("settle_low_us", "settle_low.txt", STEP),
-    ("settle_high_us", "settle_high.txt", STEP),
-    ("settle_range_change_us", "settle_range.txt", STEP),
-    ("recovery_dark_100u_us", "settle_dark_100u.txt", STEP + DARK),
-    ("recovery_dark_50n_us", "settle_dark_50n.txt", STEP + DARK),
-)
+BENCHES = {
+    "settle": (("settle_low_us", "settle_low.txt", STEP),
+               ("settle_high_us", "settle_high.txt", STEP)),
+    "recovery": (("settle_range_change_us", "settle_range.txt", STEP),
+                 ("recovery_dark_100u_us", "settle_dark_100u.txt", STEP + DARK),
+                 ("recovery_dark_50n_us", "settle_dark_50n.txt", STEP + DARK)),
+}
 
+if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+    sys.exit(f"usage: post_settle.py {'|'.join(BENCHES)}")
 folder = os.environ["SIGNOFF_DIR"]
-for name, file, step in RUNS:
+for name, file, step in BENCHES[sys.argv[1]]:
     table = read_table(os.path.join(folder, file))
     print(f"{name} = {1e6 * settling_time(table['time'], table['iout'], step):.4g}")

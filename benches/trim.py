@@ -15,7 +15,7 @@ NOMINAL = 16
 
 FIXTURE = os.path.join(HERE, "fixture.inc")
 SURROUNDINGS = """
-.param iin=1u range=0 cal=0 code={nominal} irefcal=1u cpd=2p
+.param iin=1u range=0 cal=0 code={nominal} irefcal={irefcal} cpd=2p
 .param ramp=0 tramp=10u adcnoise=1
 .include {fixture}
 """
@@ -34,35 +34,49 @@ def apply_code(vector):
     return "\n".join(lines)
 
 
-def search_block(label, probe, threshold, apply, bits=5):
+def search_block(label, probe, threshold, apply, bits=5, transient=(), decide=None):
     """Control lines of a successive-approximation search.
 
     Each trial sets the next bit through apply, solves an operating point from
     the last one and keeps the bit unless the probe is above the threshold.
-    Every trial is echoed as 'search LABEL TRIAL VALUE' and the end as
-    'found LABEL CODE'. The bookkeeping vectors live in the const plot, since
-    every op makes a plot of its own.
+    A trial whose index is in transient is decided instead by the lines that
+    decide gives, which leave the probe's last value in probe_now. Every trial
+    is echoed as 'search LABEL TRIAL VALUE' and the end as 'found LABEL CODE';
+    'point LABEL INDEX' ahead of each solution lets a failed one be traced to
+    its trial. The bookkeeping vectors live in the const plot, since every
+    analysis makes a plot of its own.
     """
-    return f"""
-setplot const
-let {label}_code = 0
-let {label}_bit = {2 ** (bits - 1)}
-while {label}_bit >= 1
-  let {label}_trial = {label}_code + {label}_bit
-{apply(f"{label}_trial")}
-  op
-  let probe_now = {probe}
-  set probe_value = $&probe_now
-  setplot const
-  let {label}_probe = $probe_value
-  echo search {label} $&{label}_trial $&{label}_probe
-  if {label}_probe <= {threshold}
-    let {label}_code = {label}_trial
-  end
-  let {label}_bit = {label}_bit / 2
-end
-echo found {label} $&{label}_code
-"""
+    if transient and decide is None:
+        raise ValueError("a transient trial needs its decision lines")
+    lines = ["setplot const", f"let {label}_code = 0"]
+    for index in range(bits):
+        weight = 2 ** (bits - 1 - index)
+        lines += ["setplot const", f"let {label}_trial = {label}_code + {weight}", apply(f"{label}_trial"),
+                  f"echo point {label} {index}"]
+        if index in transient:
+            lines.append(decide(probe))
+        else:
+            lines += ["op", f"let probe_now = {probe}"]
+        lines += ["set probe_value = $&probe_now", "setplot const", f"let {label}_probe = $probe_value",
+                  f"echo search {label} $&{label}_trial $&{label}_probe",
+                  f"if {label}_probe <= {threshold}", f"  let {label}_code = {label}_trial", "end"]
+    lines.append(f"echo found {label} $&{label}_code")
+    return "\n".join(lines) + "\n"
+
+
+def comparator_trial(probe, wait=16e-6):
+    """A trial as the comparator makes it: equalized, released for the search's 16-cycle wait, then read.
+
+    The transient starts from the equalized operating point, which always
+    converges, so it serves where the trial's own operating point does not.
+    """
+    return "\n".join([
+        "alter @vequalize[pulse] = [ $&logic_level 0 100n 5n 5n 1 2 ]",
+        f"tran 100n {wait + 100e-9:.4g}",
+        "let last_index = length(time) - 1",
+        f"let probe_now = {probe}[last_index]",
+        "alter @vequalize[pulse] = [ 0 $&logic_level 1 5n 5n 1u 1 ]",
+    ])
 
 
 def output_block(label, code, apply):
@@ -71,6 +85,7 @@ def output_block(label, code, apply):
 setplot const
 let output_code = {code}
 {apply("output_code")}
+echo point {label} output
 op
 let output_now = -i(vadc)
 set output_value = $&output_now
@@ -79,14 +94,15 @@ echo output {label} $output_value
 """
 
 
-def equalized_start(range_bit, current):
+def equalized_start(label, range_bit, current):
     """Enter calibration of a range with equalize held high, as the search starts each trial.
 
     The summing node is then tied to the first stage's trip point, which always
     converges. The range is switched at the old current and the input then
     stepped up to the new one, so each point starts near the last.
     """
-    lines = ["alter @vequalize[pulse] = [ $&logic_level $&logic_level 1 5n 5n 1u 1 ]", "alter vcal dc = $&logic_level", "op",
+    lines = [f"echo point {label} start", "alter @vequalize[pulse] = [ $&logic_level $&logic_level 1 5n 5n 1u 1 ]",
+             "alter vcal dc = $&logic_level", "op",
              f"let range_level = logic_level * {range_bit}", "alter vrange dc = $&range_level", "op"]
     for step in RAMP:
         if step < current:
@@ -95,13 +111,15 @@ def equalized_start(range_bit, current):
     return lines
 
 
-def control(threshold):
+def control(threshold, transient=frozenset()):
+    """The whole run; transient holds the (range, trial index) pairs that a transient decides."""
     # alter keeps the circuit, so each point starts from the last solution
     lines = [".control", "set noaskquit", "op", "let level_now = v(vddd)", "set level_value = $&level_now",
              "setplot const", "let logic_level = $level_value"]
     for name, range_bit, current, _ in RANGES:
-        lines += equalized_start(range_bit, current)
-        lines.append(search_block(name, PROBE, threshold, apply_code))
+        lines += equalized_start(name, range_bit, current)
+        chosen = {index for label, index in transient if label == name}
+        lines.append(search_block(name, PROBE, threshold, apply_code, transient=chosen, decide=comparator_trial))
         lines.append("alter vcal dc = 0")
         lines.append(output_block(name, f"{name}_code", apply_code))
         lines.append(output_block(f"{name}_untrimmed", NOMINAL, apply_code))
@@ -109,7 +127,7 @@ def control(threshold):
     return "\n".join(lines)
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist, vdd, transient=frozenset(), irefcal=1e-6):
     return "\n".join([
         "* trim search by operating points",
         f".include {header}",
@@ -118,8 +136,8 @@ def deck(header, netlist, vdd):
         "* a 10 Gohm shunt on every node lets every operating point converge where the summing",
         "* node rails; it draws at most 0.25 nA, which moves the result by about 2e-4 of itself",
         ".options rshunt=1e10",
-        SURROUNDINGS.format(nominal=NOMINAL, fixture=FIXTURE),
-        control(0.5 * vdd),
+        SURROUNDINGS.format(nominal=NOMINAL, fixture=FIXTURE, irefcal=f"{irefcal:.6g}"),
+        control(0.5 * vdd, transient),
         ".end",
         "",
     ])
@@ -149,44 +167,90 @@ def failed_points(log):
     then finds, so only the last resorts count. The end of a transient op
     can differ from the true operating point, so it is not taken as one.
     """
-    pattern = re.compile(r"source stepping failed|transient op|simulation\(s\) aborted|iteration limit|"
-                         r"singular matrix|^\s*error|no such variable|not available", re.I)
-    return [line.strip() for line in log.splitlines() if pattern.search(line)]
+    return [line for _, line in traced_failures(log)]
+
+
+FAILURE = re.compile(r"source stepping failed|transient op|simulation\(s\) aborted|iteration limit|"
+                     r"singular matrix|^\s*error|no such variable|not available", re.I)
+
+
+def traced_failures(log):
+    """(point, line) for each failure, point being the last 'point LABEL INDEX' echoed before it, or None."""
+    point, found = None, []
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "point":
+            point = (words[1], int(words[2]) if words[2].isdigit() else words[2])
+        elif FAILURE.search(line):
+            found.append((point, line.strip()))
+    return found
+
+
+def run(folder, header, netlist, vdd, irefcal=1e-6, rounds=4):
+    """Codes and outputs of one sample; a trial whose operating point fails is decided again by a transient.
+
+    Deciding one trial differently may send the search down another path, so
+    the run is repeated with each newly failed trial added, at most rounds times.
+    """
+    transient = set()
+    for attempt in range(rounds):
+        path = os.path.join(folder, f"trim{attempt}.sp")
+        with open(path, "w") as handle:
+            handle.write(deck(header, netlist, vdd, frozenset(transient), irefcal))
+        done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", path], cwd=folder,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        log = done.stdout
+        with open(os.path.join(folder, f"trim{attempt}.log"), "w") as handle:
+            handle.write(log)
+        if done.returncode != 0:
+            raise RuntimeError(f"ngspice stopped with exit code {done.returncode}, see {folder}/trim{attempt}.log")
+        failures = traced_failures(log)
+        if not failures:
+            return parse(log), sorted(transient)
+        try:
+            transient = retried(failures, transient)
+        except RuntimeError as error:
+            raise RuntimeError(f"{error}, see {folder}/trim{attempt}.log") from None
+    raise RuntimeError(f"trials still failed after {rounds} runs, see {folder}")
+
+
+def retried(failures, transient):
+    """The trials to decide by a transient next time, or an error where a failure lies outside a trial or repeats."""
+    lost = [line for point, line in failures if point is None or not isinstance(point[1], int) or point in transient]
+    if lost:
+        raise RuntimeError(f"an operating point did not converge outside a trial or in a transient trial ({lost[0]})")
+    return set(transient) | {point for point, _ in failures}
+
+
+def figures_of(found, outputs, trials, bits=5):
+    figures = {}
+    for name, _, current, ratio in RANGES:
+        if name not in found or name not in outputs or f"{name}_untrimmed" not in outputs:
+            raise RuntimeError(f"the {name} range gave no code or output")
+        if len(trials.get(name, [])) != bits:
+            raise RuntimeError(f"the {name} range search ran {len(trials.get(name, []))} trials, not {bits}")
+        figures[f"gain_error_{name}_pct"] = abs(gain_error_pct(outputs[name], current, ratio))
+        figures[f"untrimmed_{name}_pct"] = gain_error_pct(outputs[f"{name}_untrimmed"], current, ratio)
+        figures[f"code_{name}"] = found[name]
+    return figures
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    path = os.path.join(folder, "trim.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
-
-    done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", path], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = done.stdout
-    with open(os.path.join(folder, "trim.log"), "w") as handle:
-        handle.write(log)
-    if done.returncode != 0:
-        sys.exit(f"ngspice stopped with exit code {done.returncode}, see {folder}/trim.log")
-    failures = failed_points(log)
-    if failures:
-        sys.exit(f"an operating point did not converge ({failures[0]}), see {folder}/trim.log")
-
-    found, outputs, trials = parse(log)
-    figures = {}
-    for name, _, current, ratio in RANGES:
-        if name not in found or name not in outputs or f"{name}_untrimmed" not in outputs:
-            sys.exit(f"the {name} range gave no code or output, see {folder}/trim.log")
-        if len(trials.get(name, [])) != 5:
-            sys.exit(f"the {name} range search ran {len(trials.get(name, []))} trials, not 5")
-        figures[f"gain_error_{name}_pct"] = abs(gain_error_pct(outputs[name], current, ratio))
-        figures[f"untrimmed_{name}_pct"] = gain_error_pct(outputs[f"{name}_untrimmed"], current, ratio)
-        figures[f"code_{name}"] = found[name]
+    try:
+        (found, outputs, trials), transient = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                                  float(os.environ["SIGNOFF_VDD"]))
+        figures = figures_of(found, outputs, trials)
+    except RuntimeError as error:
+        sys.exit(str(error))
 
     for name in ("gain_error_low_pct", "gain_error_high_pct", "untrimmed_low_pct", "untrimmed_high_pct"):
         print(f"{name} = {figures[name]:.4f}")
     for name in ("code_low", "code_high"):
         print(f"{name} = {figures[name]}")
+    print(f"transient_trials = {len(transient)}")
+    for label, index in transient:
+        print(f"note: trial {index} of the {label} range was decided by a transient of the comparator")
 
 
 if __name__ == "__main__":

@@ -7,8 +7,8 @@
 vdd vdd 0 {vdd}
 
 * cascode gates from the bias cell, its other outputs idle at zero drain voltage
-ibiasref vdd ibias 1u
-rbiasref vdd ibias 10g
+xbiasref vdd ibias bench_reference current=1u
+.include reference.inc
 xbias vdd 0 ibias vcn1 vcn2 vdd 0 0 bias
 
 * level shifter outputs through their drive resistance

@@ -28,9 +28,8 @@ Findings on the plan
      - Code 16 is nominal. The output device is 29 fingers against 27 and the
        trim divides its current, which gives about -8 % to +7.5 %.
      - rows gain_error_trimmed_low and gain_error_trimmed_high (trim bench,
-       20 samples, three corners, vout 1.3 and 1.7 V); trim-span runs with
-       IREF_CAL at 0.93 and 1.07 uA (not built yet, listed in
-       ``signoff/pending``)
+       20 samples, three corners, vout 1.3 and 1.7 V); rows trim_span_bottom
+       and trim_span_top (IREF_CAL at 0.93 and 1.07 uA, three corners)
    * - 2
      - Trim units of 1/200 of the output device are narrow devices whose
        threshold is lower. They carry more than their share in weak
@@ -66,7 +65,7 @@ Findings on the plan
      - serious
      - The OTA output is clamped near the gate voltage that a replica of Mc
        needs at a few nA.
-     - settle bench, steps from darkness to 50 nA and to 100 uA (printed,
+     - recovery bench, steps from darkness to 50 nA and to 100 uA (printed,
        held to no row)
    * - 6
      - The low range's 1:1 pair sets the mismatch. With 50 um2 units the ratio's
@@ -75,14 +74,14 @@ Findings on the plan
      - serious
      - Mirror units of 100 um2 or more.
      - trim bench, which prints each sample's untrimmed error and code;
-       trim-span runs (not built yet, listed in ``signoff/pending``)
+       rows trim_span_bottom and trim_span_top
    * - 7
      - Tying the 49-unit gate line to G shares its charge with G, so the output
        drops towards zero for a short time after a range change and slams the
        comparator at the start of the high range.
      - minor
      - The 32-cycle wait and ``equalize`` after a range change.
-     - rows main_tt and main; settle bench, run-mode range change (printed)
+     - rows main_tt and main; recovery bench, run-mode range change (printed)
    * - 8
      - The phase-margin rule closes only with the compensation capacitor
        written down. At 50 nA and 2 pF the OTA needs 1.05 pF or more.
@@ -157,9 +156,9 @@ was made, the rest was worked by hand.
        that the extracted netlist lacks. The sources are also ideal elements
        in the IP.
      - serious
-     - Not fixed yet. The break moves to a bench-only wrapper before the core
-       is drawn, and the core ties the OTA output straight to the gate of Mc.
-     - listed in ``signoff/pending`` (loop_break)
+     - The core ties the OTA output straight to the gate of Mc. The loop
+       bench uses ``core_loop``, written at build time from the core (row 25).
+     - ``tests/test_core_loop.py``; row loop_phase_margin
    * - 13
      - ``cal_range`` is low both when idle and while the low range is under
        calibration. The channel bench drove the photocurrent from the larger
@@ -194,9 +193,10 @@ was made, the rest was worked by hand.
        same code and no test sees it. The logic-side lines carried no wire
        load.
      - minor
-     - Each logic-side line of the top cell carries 20 fF. A channel case
-       with IREF_CAL at 0.97 uA, which must end at code 10, is not built yet.
-     - listed in ``signoff/pending`` (trim_span)
+     - Each logic-side line of the top cell carries 20 fF. Three channel
+       cases place IREF_CAL mid-step above codes 6, 21 and 24, which differ
+       in every bit position, so a swap of any two bits moves one of them.
+     - row channel_code_order (channel_code bench at tt)
    * - 17
      - ``cal_start`` is sampled on the clock, so a pulse shorter than a clock
        period can fall between two edges and start nothing.
@@ -204,3 +204,109 @@ was made, the rest was worked by hand.
      - The README states that ``cal_start`` must be held high for at least
        two clock periods.
      - logic testbench, which holds it for two periods
+
+Findings on the first circuit and the drawn-core plan
+-----------------------------------------------------
+
+The first circuit was reviewed after it landed, by reading its netlists,
+benches, logic and sign-off configuration and by running CI on a clean clone.
+The plan for the drawn core was then reviewed by a reviewer with no part in
+it, who ran short ngspice comparisons of per-finger and as-built netlists and
+a Magic extraction of one multi-finger device. The table keeps the findings of
+both in the numbering of this document (rows 18 to 26 answer rows 10 to 18 of
+the architecture's own review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - 5 of 120 trim-bench runs at tt and ff_hot stopped on an operating point
+       that did not converge, so the trimmed-gain rows could not be judged
+       although every converged run met them.
+     - serious
+     - A trial whose operating point fails is decided again by a transient
+       of the comparator as the search runs it: equalized, released for the
+       16-cycle wait, then read. The run is repeated with that trial so
+       decided, and a run in which any other point fails is still refused.
+     - rows gain_error_trimmed_low and gain_error_trimmed_high (trim bench,
+       which prints how many trials a transient decided); tests of the
+       search bookkeeping in ``tests/test_trim.py``
+   * - 19
+     - IREF_CAL came from an ideal current source, so on trials below the
+       reference and during the range wait the summing node was driven about
+       0.4 V above vdd through a drain junction.
+     - serious
+     - Every bench feeds ``iref_cal`` and ``ibias`` from a wide-swing
+       cascoded mirror of kit PMOS devices (``benches/reference.inc``). The
+       comparator's reference cascode was biased lower, so ``iref_cal`` sits
+       about 0.6 V below vdd at the trip point and the mirror stays
+       saturated, and its two idle switches were shortened to cut the charge
+       that the ``cal`` edge puts on the summing node.
+     - row sum_peak (channel bench, every corner); rows main_tt and main,
+       whose codes stayed at 16 in both ranges at every corner
+   * - 20
+     - The settle bench at ss_cold was the longest single run of CI, mostly
+       the printed-only recovery from 200 us of darkness.
+     - minor
+     - The printed-only transients (darkness and the run-mode range change)
+       run in a bench of their own, ``recovery``, beside the rest.
+     - CI's own run time, printed by ``.ci/run``
+   * - 21
+     - Every schematic joined its devices by labels alone, so rgc_input, the
+       comparator and the bias cell could not be read as circuits.
+     - minor
+     - Not done yet. The schematics are to be redrawn with wires, the
+       netlists unchanged device for device.
+     - listed in ``signoff/pending`` (schematic_drawing)
+   * - 22
+     - Magic writes every finger as a device of its own, about 2,200 for the
+       core, which makes extracted runs 15 to 20 times slower, and with
+       per-finger devices the trim bench's 10 Gohm shunt moves the output by
+       0.33 % instead of 0.002 %.
+     - serious
+     - Each leaf's C-only extraction is folded back into one instance per
+       schematic device (``layout/fold.py``) and given as the leaf's
+       ``extracted``.
+     - CI's own run time; the folded and per-finger operating points compared
+       once at tt
+   * - 23
+     - DRC and LVS of each leaf alone would not check the core where the
+       leaves meet: a well on IN too close to a well on vdd, or a missing or
+       swapped strap between leaves, would pass every leaf check.
+     - serious
+     - ``signoff/core.toml`` lists the core cell alone, flattened, with
+       ``netlist/core.spice`` as its schematic.
+     - DRC and LVS of the core cell; the layout fault
+   * - 24
+     - A slip planted in a drawn leaf's schematic would not reach the benches,
+       which simulate the layout.
+     - serious
+     - ``layout/core.tcl`` takes every size and finger count from the leaf
+       netlists, so one slip lands in both views.
+     - the loop fault (small compensation capacitor), caught on the loop
+       bench
+   * - 25
+     - A hand-kept copy of the core for the loop bench would drift from
+       ``core.spice``, and a copy that keeps the name ``core`` is silently
+       dropped by ngspice.
+     - minor
+     - ``netlist/core_loop.py`` writes ``core_loop`` and ``wacrssi_loop`` at
+       build time by rewriting the one rgc_input instance line, and the core
+       joins ``ota`` to ``mcg`` with a plain net.
+     - ``tests/test_core_loop.py``, which holds that the two differ only
+       there; row loop_phase_margin
+   * - 26
+     - The tail copies are 2.025 um fingers among 0.75 um unit fingers, so
+       built from array fingers they would be off in size, and drawn in the
+       array they would put diffusion breaks beside unit 0 and the output
+       device.
+     - minor
+     - The tail copies are drawn in a row of their own outside the matched
+       array.
+     - LVS of the core cell; row loop_phase_margin

@@ -59,10 +59,13 @@ did not converge. The search now alters the trim pins and solves each point
 from the last one, enters each range with equalize held high and steps the
 input current up to 50 uA, and the shunt is 10 Gohm, which draws at most
 0.25 nA and moves the result by about 2e-4 of itself. The bench still refuses
-a run in which any point fell back to a transient. In the last sign-off run 5
+a run in which any point fell back to a transient. In a later sign-off run 5
 of the 120 runs, at tt and ff_hot, still had such a point in the middle of a
-search, so the two trimmed-gain rows stay open although every run that
-converged meets them.
+search. Such a trial is now decided by a transient of the comparator as the
+search makes it (equalized, released for the 16-cycle wait, then read), and
+the run is repeated with that trial so decided. With every trial of one tt
+sample forced through a transient the codes and the trial values were those
+of the operating points, and the run took 89 s against 74 s.
 
 Unit cascodes in triode
 -----------------------
@@ -83,3 +86,34 @@ that the search needs take 254 us at 1 MHz alone (two ranges of 32 cycles and
 five bits of 19 cycles), so the channel bench runs 300 us. At ss_cold it takes
 about 6.6 minutes with a 200 ns print step, inside the 10 minutes a corner that
 CI allows.
+
+Summing node above vdd
+----------------------
+
+With IREF_CAL from an ideal current source the summing node sat at 3.5 V with
+vdd at 3.3 V whenever the output was below the reference, since the source
+drove the node until the drain junctions of the reference cascode conducted.
+The benches now feed ``iref_cal`` and ``ibias`` from a wide-swing cascoded
+mirror of kit PMOS devices. At the trip point ``iref_cal`` sat only 0.2 V
+below vdd, where that mirror's output lost 0.15 % of its current, so the
+comparator's reference cascode gate diode was made 1 um by 16 um and
+``iref_cal`` now sits about 0.6 V below vdd. The node then stayed below vdd
+except at the rising ``cal`` edge, where the 0.5 um by 4 um switch that holds
+it at vdd while idle released its channel charge onto it and lifted it to
+3.6 V for about 80 ns. That switch and the one on ``iref_cal`` are now
+0.45 um long, and the edge lifts the node by about 70 mV for a few
+nanoseconds (row sum_peak, 102.2 % at tt). A half-size dummy switch and up to
+150 fF on the node removed no more than half of that, so neither was kept.
+
+Divider steps larger than the finger ratio
+------------------------------------------
+
+The divider's fingers that go to vdd have 3 V across them, those on the
+steering node about 1.5 V, so a vdd-side finger carries a little more current
+than a steering one. The step is then about 8 % larger than the finger ratio
+gives (0.53 % against 0.49 % at code 16), and codes near the ends sit one
+code inward of the finger-ratio prediction (3 and 29 for IREF_CAL at 0.93 and
+1.07 uA, against 2 and 30). The trim-span rows allow one code. The channel's
+bit-order cases place IREF_CAL mid-step between the run-mode outputs of the
+schematic at tt less the half element's share, not by the finger ratio, which
+put the first case one code high.

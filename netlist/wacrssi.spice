@@ -24,6 +24,10 @@ xls_cal vdd vddd vss cal cal_h cal_b level_shifter
 xls_strobe vdd vddd vss strobe strobe_h strobe_b level_shifter
 xls_equalize vdd vddd vss equalize equalize_h equalize_b level_shifter
 
+* estimated wire loads, the input and output straps
+xc_in in vss cparasitic c=100f
+xc_out out vss cparasitic c=100f
+
 * estimated wire loads, control lines from the shifter row
 xc_trim_h4 trim_h4 vss cparasitic c=20f
 xc_trim_h3 trim_h3 vss cparasitic c=20f

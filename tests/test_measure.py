@@ -294,5 +294,42 @@ class SuccessiveApproximation(unittest.TestCase):
         self.assertEqual(measure.sar_code(lambda code: code < 19), 0)
 
 
+class DividerCodes(unittest.TestCase):
+    def test_nominal_code_sits_just_below_unity(self):
+        self.assertAlmostEqual(measure.calibration_ratio(16), 29 / 27 * 404 / 435)
+        self.assertLess(measure.calibration_ratio(16), 1)
+        self.assertGreater(measure.calibration_ratio(17), 1)
+
+    def test_span_ends(self):
+        self.assertEqual(measure.expected_code(0.93), 2)
+        self.assertEqual(measure.expected_code(1.07), 30)
+        self.assertEqual(measure.expected_code(1.0), 16)
+        self.assertEqual(measure.expected_code(0.5), 0)
+        self.assertEqual(measure.expected_code(2.0), 31)
+
+    def test_each_code_between_its_steps(self):
+        for code in range(31):
+            middle = (measure.calibration_ratio(code) + measure.calibration_ratio(code + 1)) / 2
+            self.assertEqual(measure.expected_code(middle), code)
+
+    def test_bad_reference_fails(self):
+        for value in (0, -1, float("nan")):
+            with self.assertRaises(ValueError):
+                measure.expected_code(value)
+        with self.assertRaises(ValueError):
+            measure.calibration_ratio(32)
+
+    def test_code_miss_in_either_order(self):
+        self.assertEqual(measure.code_miss(7, 6), 1)
+        self.assertEqual(measure.code_miss(6, 7), 1)
+        self.assertEqual(measure.code_miss(24.0, 24), 0)
+        self.assertEqual(measure.code_miss(8, 24), 16)
+
+    def test_code_miss_refuses_what_is_no_code(self):
+        for found in (6.4, 32, -1, float("nan")):
+            with self.assertRaises(ValueError):
+                measure.code_miss(found, 6)
+
+
 if __name__ == "__main__":
     unittest.main()

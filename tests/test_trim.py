@@ -22,13 +22,17 @@ def apply_known(vector):
     return f"alter vstage dc = $&{vector}\nlet load_now = 1 + {vector}\nalter iload dc = $&load_now"
 
 
-def run_search(threshold, label="known"):
+def known_transient(probe):
+    return f"tran 1u 10u\nlet last_index = length(time) - 1\nlet probe_now = {probe}[last_index]"
+
+
+def run_search(threshold, label="known", transient=()):
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "known.sp")
         with open(path, "w") as handle:
             handle.write(KNOWN_CIRCUIT)
             handle.write(".control\nop\n")
-            handle.write(trim.search_block(label, "v(stage2)", threshold, apply_known))
+            handle.write(trim.search_block(label, "v(stage2)", threshold, apply_known, transient=transient, decide=known_transient))
             handle.write(trim.output_block(label, f"{label}_code", apply_known))
             handle.write(".endc\n.end\n")
         done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=60)
@@ -45,6 +49,17 @@ class SearchOnKnownCircuit(unittest.TestCase):
             self.assertEqual(len(trials["known"]), 5)
             self.assertAlmostEqual(outputs["known"], 1 + expected, places=6)
             self.assertEqual(trim.failed_points(log), [])
+
+    def test_trials_decided_by_a_transient_agree(self):
+        for threshold in (5, 16, 30.5):
+            (found, _, trials), log = run_search(threshold, transient={0, 3})
+            self.assertEqual(found.get("known"), measure.sar_code(lambda code: code > threshold), f"threshold {threshold}")
+            self.assertEqual(len(trials["known"]), 5)
+            self.assertEqual(trim.failed_points(log), [])
+
+    def test_transient_trial_needs_its_lines(self):
+        with self.assertRaises(ValueError):
+            trim.search_block("known", "v(stage2)", 1, apply_known, transient={1})
 
     def test_equal_counts_as_not_above(self):
         (found, _, _), _ = run_search(16)
@@ -77,6 +92,20 @@ class ParseLog(unittest.TestCase):
     def test_garbled_lines_give_nothing(self):
         found, outputs, trials = trim.parse("found low eight\noutput low\nsearch low 16\n")
         self.assertEqual((found, outputs, trials), ({}, {}, {}))
+
+    def test_failures_are_traced_to_their_trial(self):
+        log = "point low start\nNote: Starting dynamic gmin stepping\npoint low 2\nNote: transient op started\nsearch low 20 3.3\n"
+        self.assertEqual(trim.traced_failures(log), [(("low", 2), "Note: transient op started")])
+        log = "point high start\nNote: transient op started\n"
+        self.assertEqual(trim.traced_failures(log), [(("high", "start"), "Note: transient op started")])
+        self.assertEqual(trim.traced_failures("Note: transient op started\n"), [(None, "Note: transient op started")])
+
+    def test_retry_takes_failed_trials_only(self):
+        self.assertEqual(trim.retried([(("low", 2), "x"), (("high", 0), "y")], set()), {("low", 2), ("high", 0)})
+        self.assertEqual(trim.retried([(("high", 4), "x")], {("low", 2)}), {("low", 2), ("high", 4)})
+        for failures, transient in (([(("low", "start"), "x")], set()), ([(None, "x")], set()), ([(("low", 1), "x")], {("low", 1)})):
+            with self.assertRaises(RuntimeError):
+                trim.retried(failures, transient)
 
     def test_unsolved_points_are_caught(self):
         self.assertTrue(trim.failed_points("Note: transient op started\n"))

@@ -50,12 +50,12 @@ C {lab_pin.sym} 2320 -30 0 1 {name=l21 lab=nbias}
 C {lab_pin.sym} 2280 0 0 0 {name=l22 lab=cal_b}
 C {lab_pin.sym} 2320 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 2320 0 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2720 0 0 0 {name=MP3 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2720 0 0 0 {name=MP3 l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2740 30 0 1 {name=l25 lab=vpc}
 C {lab_pin.sym} 2700 0 0 0 {name=l26 lab=vpc}
 C {lab_pin.sym} 2740 -30 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 2740 0 0 1 {name=l28 lab=vdd}
-T {puts iref about 0.3 V below vdd} 2760 40 0 0 0.2 0.2 {}
+T {long and narrow, so iref sits about 0.6 V below vdd and a cascoded source feeding it stays saturated} 2760 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3140 0 0 0 {name=MN2 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 -30 0 1 {name=l29 lab=vpc}
 C {lab_pin.sym} 3120 0 0 0 {name=l30 lab=nbias}
@@ -72,18 +72,18 @@ C {lab_pin.sym} 600 200 0 0 {name=l38 lab=vpc}
 C {lab_pin.sym} 640 170 0 1 {name=l39 lab=iref}
 C {lab_pin.sym} 640 200 0 1 {name=l40 lab=vdd}
 T {iref cascode, makes sum a high-impedance node} 660 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=MS5 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=MS5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 1 {name=l41 lab=sum}
 C {lab_pin.sym} 1020 200 0 0 {name=l42 lab=cal_h}
 C {lab_pin.sym} 1060 170 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1060 200 0 1 {name=l44 lab=vdd}
-T {long, its leakage lands on sum} 1080 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 200 0 0 {name=MS6 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {short, so the charge it lets go as cal_h rises kicks sum only about 70 mV over vdd} 1080 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 200 0 0 {name=MS6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 170 0 1 {name=l45 lab=iref}
 C {lab_pin.sym} 1440 200 0 0 {name=l46 lab=cal_b}
 C {lab_pin.sym} 1480 230 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1480 200 0 1 {name=l48 lab=vss}
-T {takes iref while cal_h is low} 1500 240 0 0 0.2 0.2 {}
+T {takes iref while cal_h is low, short to keep its kick on iref small} 1500 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1880 200 0 0 {name=MP5 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 230 0 1 {name=l49 lab=s1}
 C {lab_pin.sym} 1860 200 0 0 {name=l50 lab=sum}

@@ -1,0 +1,44 @@
+* recovery: run-mode range change and return from darkness, printed for the datasheet
+
+.include $ROOT/netlist/wacrssi.spice
+.include $ROOT/benches/settle.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save i(vadc) v(in)
+
+* run-mode range change at 2 uA
+alterparam i0 = 2u
+alterparam i1 = 2u
+alterparam range0 = 0
+alterparam range1 = 1
+reset
+tran 10n 25u 0 20n
+let iout = -i(vadc)
+wrdata settle_range.txt iout v(in)
+
+* 200 us of darkness, then 100 uA in the high range
+alterparam i0 = 100u
+alterparam i1 = 100u
+alterparam dark = 1
+alterparam range0 = 1
+alterparam range1 = 1
+reset
+tran 10n 215u 0
+let iout = -i(vadc)
+wrdata settle_dark_100u.txt iout v(in)
+
+* 200 us of darkness, then 50 nA in the low range
+alterparam i0 = 50n
+alterparam i1 = 50n
+alterparam range0 = 0
+alterparam range1 = 0
+reset
+tran 10n 305u 0
+let iout = -i(vadc)
+wrdata settle_dark_50n.txt iout v(in)
+.endc
+
+.end
