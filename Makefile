@@ -5,11 +5,14 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias rgc_input mirror trim_array comparator level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LEAVES := rgc_input mirror trim_array
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test cal signoff crossings clean
+.PHONY: all netlists rtl layout extract picture test cal signoff crossings clean
+.SECONDARY:
 
-all: netlists rtl build/netlist/core_loop.spice
+all: netlists rtl build/netlist/core_loop.spice layout extract
 
 netlists: $(NETLISTS)
 
@@ -24,6 +27,30 @@ build/xschem/%.spice: xschem/%.sch
 build/netlist/core_loop.spice: netlist/core.spice netlist/wacrssi.spice netlist/core_loop.py
 	@mkdir -p build/netlist
 	$(PYTHON) netlist/core_loop.py netlist/core.spice netlist/wacrssi.spice $@
+
+# the three core leaves and the core cell, sized from the leaf netlists
+layout: build/layout/core.mag
+
+build/layout/core.mag: layout/core.tcl netlist/core.spice $(NETLISTS)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
+	    || { tail -n 20 build/layout/magic.log; exit 1; }
+
+# magic's finger-by-finger extraction of each leaf, folded back to one instance per schematic device
+extract: $(LEAVES:%=build/folded/%.spice)
+
+build/extract/%.spice: build/layout/core.mag layout/extract.toml
+	@mkdir -p build/extract
+	signoff extract layout/extract.toml $* --to build/extract > build/extract/$*.log 2>&1 \
+	    || { cat build/extract/$*.log; exit 1; }
+
+build/folded/%.spice: build/extract/%.spice build/xschem/%.spice layout/fold.py
+	@mkdir -p build/folded
+	$(PYTHON) layout/fold.py $< build/xschem/$*.spice -o $@
+
+# the committed picture of the core in doc/, remade by hand after a layout change
+picture: build/layout/core.mag
+	klayout -zz -r layout/picture.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
 rtl: build/rtl/trim_sar.vvp
 

@@ -21,7 +21,7 @@ def split_loop(core):
         elif line.strip() == ".ends core":
             lines += BREAK.splitlines()
             line = ".ends core_loop"
-        elif re.search(r"\brgc_input\s*$", line):
+        elif not line.startswith("*") and re.search(r"\brgc_input\s*$", line):
             words = line.split()
             if words[6:8] != ["ota", "ota"]:
                 raise ValueError(f"the rgc_input instance does not join ota and mcg on one net: {line}")
@@ -46,7 +46,7 @@ def top_loop(top):
             line = ".subckt wacrssi_loop " + line[len(".subckt wacrssi "):]
         elif line.strip() == ".ends wacrssi":
             line = ".ends wacrssi_loop"
-        elif re.search(r"\bcore\s*$", line):
+        elif not line.startswith("*") and re.search(r"\bcore\s*$", line):
             line = re.sub(r"\bcore\s*$", "core_loop", line)
             swapped += 1
         lines.append(line)

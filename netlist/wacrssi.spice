@@ -6,7 +6,7 @@
 + trim4 trim3 trim2 trim1 trim0 range_sel cal strobe equalize cmp
 
 xcore vdd vss in vref out sum vcn1 vcn2 floor clamp range_h range_b cal_h cal_b
-+ trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 core
++ trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 g tcopy dout steer core
 
 xbias vdd vss ibias vcn1 vcn2 floor clamp cmp_bias bias
 
@@ -24,7 +24,17 @@ xls_cal vdd vddd vss cal cal_h cal_b level_shifter
 xls_strobe vdd vddd vss strobe strobe_h strobe_b level_shifter
 xls_equalize vdd vddd vss equalize equalize_h equalize_b level_shifter
 
-* estimated wire loads, the input and output straps
+* straps between the core's leaves, from magic's extraction of the drawn core less that of
+* its three leaves at tt; the straps that reach in, out, sum and the bias lines add under 3 fF
+xc_g g vss cparasitic c=6f
+xc_tcopy tcopy vss cparasitic c=19f
+xc_dout dout vss cparasitic c=9f
+xc_steer steer vss cparasitic c=3f
+xc_cal_core cal_h cal_b cparasitic c=21f
+xc_cal_h_core cal_h vss cparasitic c=6f
+xc_cal_b_core cal_b vss cparasitic c=12f
+
+* estimated wire loads, the input and output pins' routing beyond the core
 xc_in in vss cparasitic c=100f
 xc_out out vss cparasitic c=100f
 

@@ -16,6 +16,7 @@ xmirror vdd vss g mirror
 """
 
 TOP = """.include core.spice
+* loads beyond the core
 .subckt wacrssi vdd vss
 xcore vdd vss in vref g2 core
 xbias vdd vss bias
@@ -37,6 +38,7 @@ class CoreLoop(unittest.TestCase):
         self.assertEqual(sorted(removed), sorted(["xinput vdd vss in vref g ota ota tcopy floor clamp rgc_input",
                                                   ".subckt core vdd vss in vref out sum vcn1 vcn2 floor clamp range_h range_b cal_h cal_b",
                                                   ".ends core"]))
+        self.assertIn(".subckt core_loop vdd vss in vref out sum vcn1 vcn2 floor clamp range_h range_b cal_h cal_b", added)
         self.assertIn("xinput vdd vss in vref g ota mcg tcopy floor clamp rgc_input", added)
         self.assertIn("vloop ota mcg dc 0 ac 0", added)
         self.assertIn("iloop vss mcg dc 0 ac 0", added)

@@ -1,0 +1,66 @@
+* core_dc: input node of the drawn core from 50 nA to 100 uA in both ranges, code 16
+
+.include $ROOT/netlist/core.spice
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/benches/reference.inc
+
+.param vout=1.5
+
+vdd vdd 0 {vdd}
+vref vref 0 1.5
+xbiasref vdd ibias bench_reference current=1u
+xbias vdd 0 ibias vcn1 vcn2 floor clamp cmp_bias bias
+rcmpbias vdd cmp_bias 1meg
+
+* level-shifter outputs through their drive resistance: low range, code 16, run mode
+vrangeh rangeh 0 0
+vrangeb rangeb 0 {vdd}
+rrangeh rangeh range_h 1k
+rrangeb rangeb range_b 1k
+rcalh 0 cal_h 1k
+rcalb vdd cal_b 1k
+rth4 vdd trim_h4 1k
+rtb4 0 trim_b4 1k
+rth3 0 trim_h3 1k
+rtb3 vdd trim_b3 1k
+rth2 0 trim_h2 1k
+rtb2 vdd trim_b2 1k
+rth1 0 trim_h1 1k
+rtb1 vdd trim_b1 1k
+rth0 0 trim_h0 1k
+rtb0 vdd trim_b0 1k
+
+* photodiode and adc input; the comparator's summing node idles at vdd
+ipd vdd in 50n
+rsum vdd sum 1k
+radc out adc 1k
+vadc adc 0 {vout}
+
+xcore vdd 0 in vref out sum vcn1 vcn2 floor clamp range_h range_b cal_h cal_b
++ trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 g tcopy dout steer core
+
+.control
+op
+let level = v(in)
+set in_low_50n = $&level
+alter ipd dc = 2u
+op
+let level = v(in)
+set in_low_2u = $&level
+let supply = v(vdd)
+alter vrangeh dc = $&supply
+alter vrangeb dc = 0
+op
+let level = v(in)
+set in_high_2u = $&level
+alter ipd dc = 100u
+op
+let level = v(in)
+set in_high_100u = $&level
+compose levels values $in_low_50n $in_low_2u $in_high_2u $in_high_100u
+let input_shift_mv = 1000 * (maximum(levels) - minimum(levels))
+echo "levels $in_low_50n $in_low_2u $in_high_2u $in_high_100u"
+print input_shift_mv
+.endc
+
+.end
