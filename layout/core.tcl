@@ -844,12 +844,26 @@ proc rgc_input_cap_block {device x0 row} {
     set plate [expr {$width / 2.0 + 0.6}]
     set reach 3.0
     set x [expr {$x0 + $plate}]
+
+    # a small capacitor has no room for both risers under its plates, so it is centred on the
+    # riser grid and reached at its middle and at the bottom plate's left edge
+    set small [expr {$width < 8.0}]
+    if {$small} {
+        set x [expr {ceil($x / 0.7) * 0.7}]
+    }
     set y [expr {$row + $reach + [expr {$length / 2.0 + 0.6}]}]
     rgc_input_box $x $y $x $y
     getcell $cell child 0 0 parent [snap $x]um [snap $y]um
     set edge [expr {$y - $length / 2.0 - 0.6}]
-    lappend drops [list $bottom [expr {$x - $plate + 0.6}] [expr {$x - 1.0}] [expr {$row + 0.6}] [list plate $edge]]
-    lappend drops [list $top [expr {$x + 1.5}] [expr {$x + $plate - 1.5}] [expr {$row + 0.6}] [list top $edge]]
+    if {$small} {
+        set bottom_range [list [expr {$x - $plate - 0.4}] [expr {$x - $plate + 0.6}]]
+        set top_range [list [expr {$x - 0.3}] [expr {$x + 0.5}]]
+    } else {
+        set bottom_range [list [expr {$x - $plate + 0.6}] [expr {$x - 1.0}]]
+        set top_range [list [expr {$x + 1.5}] [expr {$x + $plate - 1.5}]]
+    }
+    lappend drops [list $bottom {*}$bottom_range [expr {$row + 0.6}] [list plate $edge]]
+    lappend drops [list $top {*}$top_range [expr {$row + 0.6}] [list top $edge]]
     return [expr {$x + $plate}]
 }
 
