@@ -111,7 +111,10 @@ cmp           output    decision at vddd levels, high when the output current
 ============= ========= ===================================================
 
 The second-stage output is the inner net ``stage2``, high when the output
-current is above IREF_CAL.
+current is above IREF_CAL. At the trip point ``iref`` sits about 0.6 V below
+vdd, so the source of IREF_CAL must stay saturated there. While the output is
+below IREF_CAL the summing node rises until that source leaves saturation,
+which keeps it under vdd.
 
 level_shifter
 -------------
@@ -130,15 +133,26 @@ yb    output    vdd-level complement of a
 core and wacrssi
 ----------------
 
-``netlist/core.spice`` joins rgc_input, mirror and trim_array, ties ``ota``
-to ``mcg`` and carries the estimated wire loads. Its ports are::
+``netlist/core.spice`` joins rgc_input, mirror and trim_array and ties ``ota``
+to ``mcg``. It is the schematic of the drawn core and holds nothing else. Its
+ports are::
 
     vdd vss in vref out sum vcn1 vcn2 floor clamp range_h range_b cal_h cal_b
     trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
+    g tcopy dout steer
+
+The last four are the straps between the leaves. They are ports so that the
+top cell can carry the capacitance of those straps, which Magic's extraction
+of the drawn core gives.
+
+``build/netlist/core_loop.spice`` is written from ``core.spice`` and
+``wacrssi.spice`` by ``netlist/core_loop.py`` for the loop bench alone. Its
+``core_loop`` keeps ``ota`` and ``mcg`` apart, joined by the bench's
+injection sources ``vloop`` and ``iloop``, and ``wacrssi_loop`` holds it.
 
 ``netlist/wacrssi.spice`` is the analog top cell. It holds the core, bias,
-comparator and nine level shifters, and meets the search logic at vddd
-levels::
+comparator and nine level shifters with the wire loads between them, and
+meets the search logic at vddd levels::
 
     vdd vss vddd in vref ibias out iref_cal
     trim4 trim3 trim2 trim1 trim0 range_sel cal strobe equalize cmp

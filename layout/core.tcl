@@ -32,6 +32,18 @@ proc leaf_devices {leaf} {
     return $devices
 }
 
+# port names of one subcircuit, continuation lines joined
+proc subckt_ports {path cell} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        error "no .subckt $cell in $path"
+    }
+    return $ports
+}
+
 # every coordinate on the 5 nm grid
 proc snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -250,14 +262,7 @@ proc core_label {port net} {
 
 proc core_subckt_ports {} {
     global root
-    set handle [open [file join $root netlist core.spice]]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    if {![regexp -line {^\.subckt\s+core\s+(.*)$} $text -> ports]} {
-        error "core: no .subckt core in netlist/core.spice"
-    }
-    return $ports
+    return [subckt_ports [file join $root netlist core.spice] core]
 }
 
 # the side of a placed leaf that holds a net
@@ -1037,14 +1042,7 @@ proc draw_rgc_input {} {
 
 proc rgc_input_ports {} {
     global netlists
-    set handle [open [file join $netlists rgc_input.spice]]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    if {![regexp -line {^\.subckt\s+rgc_input\s+(.*)$} $text -> ports]} {
-        error "rgc_input: no .subckt line in the netlist"
-    }
-    return $ports
+    return [subckt_ports [file join $netlists rgc_input.spice] rgc_input]
 }
 
 # ports in netlist order, then the inner nets
@@ -1161,13 +1159,7 @@ proc mirror_finger_size {device} {
 
 proc mirror_ports {} {
     global netlists
-    set handle [open [file join $netlists mirror.spice]]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line {^\.subckt\s+mirror\s+(.*)$} $text -> ports]} {
-        error "mirror: no .subckt mirror line"
-    }
-    return $ports
+    return [subckt_ports [file join $netlists mirror.spice] mirror]
 }
 
 # centre-row pair slots
@@ -1971,12 +1963,7 @@ proc trim_array_tap {diffusion contact x1 y1 x2 y2} {
 
 proc trim_array_ports {} {
     global netlists
-    set handle [open [file join $netlists trim_array.spice]]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    regexp -nocase -line {^\.subckt\s+trim_array\s+(.*)$} $text -> ports
-    return $ports
+    return [subckt_ports [file join $netlists trim_array.spice] trim_array]
 }
 
 # tracks for straps that may share a line where they do not overlap

@@ -9,7 +9,9 @@ ratio, found by an on-chip successive-approximation search, brings the gain
 error to 1.5 % or better in each range.
 
 All analog devices are sg13_hv on a 3.0 to 3.6 V supply, over -40 to 85 C. The
-search logic runs on the 1.2 V core supply.
+search logic runs on the 1.2 V core supply. The core (input stage, output
+mirror and trim array) is drawn in Magic as a common-centroid layout and every
+bench simulates its extraction.
 
 ```
  vdd ─┬──────────────────────────────────────────────────────────────┐
@@ -41,7 +43,8 @@ IREF_CAL. It then drives `cal_range` high, and the input current must reach
 50 uA within the next 32 cycles. When both codes are stored, `cal` and `busy`
 fall. A search that ends at code 0 or 31 raises `cal_fault`.
 
-The blocks and their ports are listed in [doc/blocks.rst](doc/blocks.rst).
+The blocks and their ports are listed in [doc/blocks.rst](doc/blocks.rst), and
+the drawn core is described in [doc/layout.rst](doc/layout.rst).
 
 ## Results
 
@@ -90,19 +93,25 @@ span of -7.9 % to +7.4 %.
 
 ## Testbenches
 
-Every bench is a plain ngspice deck in `benches/` except trim and logic, which
-are commands. The analog benches instantiate the top cell of
-`netlist/wacrssi.spice` in the surroundings of `benches/fixture.inc`: the
+Every bench is a plain ngspice deck in `benches/` except trim, trim_span and
+logic, which are commands. The analog benches instantiate the top cell of
+`netlist/wacrssi.spice`, whose core leaves are the folded extractions of the
+drawn layout, in the surroundings of `benches/fixture.inc` or their own: the
 photodiode as a current source with 2 pF (or `cpd`) of junction capacitance
-and 50 ohm in series, the ADC as 1 kohm and 2 pF to a source at `vout`, and the
-1.2 V logic pins through 1 kohm.
+and 50 ohm in series, the ADC as 1 kohm and 2 pF to a source at `vout`, the
+1.2 V logic pins through 1 kohm, and IBIAS and IREF_CAL from a wide-swing
+cascoded PMOS mirror of kit devices (`benches/reference.inc`), so that the
+reference pins saturate below vdd as a chip's own references do.
 
 | Bench | What it does |
 |---|---|
 | channel | the whole channel with trim_sar co-simulated in Icarus through d_cosim: calibrates both ranges, then measures 1 uA in the low range and 50 uA in the high range |
 | trim | the search by operating points on each mismatch sample, reading the comparator's second stage, then the trimmed and untrimmed gain of each range |
 | input_dc | DC sweeps of both ranges: input node movement and deviation from the best-fit line, in percent of reading |
-| settle | 100 nA to 1 uA and 10 to 100 uA steps from 2 pF, plus recovery from 200 us of darkness and a run-mode range change (printed only) |
+| channel_code | the low range's calibration on the whole channel with IREF_CAL placed mid-step above codes 6, 21 and 24, which differ in every bit position |
+| trim_span | the trim bench's search with IREF_CAL at 0.93 and 1.07 uA, near the two ends of the span |
+| settle | 100 nA to 1 uA and 10 to 100 uA steps from 2 pF |
+| recovery | recovery from 200 us of darkness to 50 nA and to 100 uA, and a run-mode range change (printed only) |
 | loop | loop gain broken at the gate of Mc by Tian's method at 50 nA, 2 uA in both ranges and 100 uA |
 | zero | output at zero input in both ranges, code 16 |
 | iq | supply current at zero input from a 200 us transient, comparator off |
@@ -111,6 +120,12 @@ and 50 ohm in series, the ADC as 1 kohm and 2 pF to a source at `vout`, and the
 | cmp_level | the comparator's output at the logic input for both decisions |
 | trim_step | the trim array alone: the step per LSB around code 16 at 50 nA, 1 uA, 2 uA and 100 uA |
 | logic | the search's self-checking testbench and reset test in Icarus, against a comparator model that keeps its last decision |
+| core_dc | the drawn core alone (signoff/core.toml), extracted, with the bias cell: input node at 50 nA, 2 uA and 100 uA in both ranges |
+
+The trim bench decides each trial by an operating point. Where one does not
+converge, that trial is decided again by a transient of the comparator as the
+search makes it (equalized, released for the 16-cycle wait, then read), and
+the bench prints how many trials were so decided.
 
 The noise figure is referred to the input by the gain at 1 kHz, as is usual
 for optical receivers. Referred by the gain at each frequency it reads about
@@ -120,8 +135,9 @@ prints that figure as `shaped_input_noise_na`.
 ## Tools
 
 The project needs the tools of the chip machine image: ngspice 45 with its
-Icarus co-simulation library, Icarus Verilog, xschem, the IHP SG13G2 kit under
-`PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run`
+Icarus co-simulation library, Icarus Verilog, xschem, Magic, KLayout, Netgen,
+the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off
+command. Only a `signoff run`
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in [signoff/pending](signoff/pending).
 
@@ -131,5 +147,10 @@ failing item stands in [signoff/pending](signoff/pending).
 |---|---|
 | `make cal` | builds the netlists and the search logic, then calibrates the whole channel at typical and prints both codes and gain errors |
 | `make test` | builds everything and runs the project's own tests (what CI runs) |
+| `make layout` | draws the core and its leaves into `build/layout` |
+| `make extract` | extracts the leaves and folds them into `build/folded` |
+| `make picture` | redraws `doc/core_layout.png` from the core's GDS |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and process ranges (recorded in [doc/crossings.rst](doc/crossings.rst)) |
 | `signoff run signoff/wacrssi.toml` | runs every bench at every corner and holds the figures to the specification |
+| `signoff run signoff/core.toml` | DRC and LVS of the drawn core, and its own row on the extraction |
 | `bash .ci/run` | the CI job: installs what is missing, builds, tests, signs off and prints the pending list |
