@@ -58,6 +58,29 @@ def read_table(path):
     return table
 
 
+# the last resorts of ngspice's operating point: a transient op's end is no operating point
+UNSOLVED = re.compile(r"source stepping failed|transient op|simulation\(s\) aborted|iteration limit|"
+                      r"singular matrix|^\s*error|no such variable|not available", re.I)
+
+
+def unsolved_lines(text):
+    """Lines of an ngspice log saying that a point was not solved or a vector was not read."""
+    return [line.strip() for line in text.splitlines() if UNSOLVED.search(line)]
+
+
+def check_solved(path):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    if not text.strip():
+        raise ValueError(f"{path} is empty")
+    lines = unsolved_lines(text)
+    if lines:
+        raise ValueError(f"{path}: a point was not solved ({lines[0]})")
+
+
 def read_log_values(path, names):
     """The last value printed as 'name = number' for each name, from an ngspice log."""
     try:

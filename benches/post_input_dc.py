@@ -3,9 +3,13 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import best_fit, nonlinearity_pct, read_table
+from measure import best_fit, check_solved, nonlinearity_pct, read_table
 
 folder = os.environ["SIGNOFF_DIR"]
+try:
+    check_solved(os.path.join(folder, "run.log"))
+except ValueError as error:
+    sys.exit(str(error))
 low = read_table(os.path.join(folder, "input_dc_low.txt"))
 high = read_table(os.path.join(folder, "input_dc_high.txt"))
 

@@ -5,6 +5,12 @@
 .subckt bench_reference vdd out current=1u
 iinput input 0 {current}
 icascode cascode 0 {current}
+
+* shunts that keep both gate lines defined when a bench sets the current to zero; they
+* take 0.2 nA of 1 uA
+rinputshunt vdd input 10g
+rcascodeshunt vdd cascode 10g
+
 xinput innerin input vdd vdd sg13_hv_pmos w=40u l=2u ng=4 mm_ok=0
 xincascode input cascode innerin vdd sg13_hv_pmos w=40u l=2u ng=4 mm_ok=0
 xoutput innerout input vdd vdd sg13_hv_pmos w=40u l=2u ng=4 mm_ok=0

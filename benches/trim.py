@@ -1,11 +1,10 @@
 import os
-import re
 import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from measure import gain_error_pct  # noqa: E402
+from measure import UNSOLVED, gain_error_pct  # noqa: E402
 
 TOP = os.path.join(os.path.dirname(HERE), "netlist", "wacrssi.spice")
 PROBE = "v(xdut.xcmp.stage2)"
@@ -39,8 +38,9 @@ def search_block(label, probe, threshold, apply, bits=5, transient=(), decide=No
 
     Each trial sets the next bit through apply, solves an operating point from
     the last one and keeps the bit unless the probe is above the threshold.
-    A trial whose index is in transient is decided instead by the lines that
-    decide gives, which leave the probe's last value in probe_now. Every trial
+    A trial whose index is in transient (a mapping from index to a finer step
+    for each level) is decided instead by the lines that decide gives, which
+    leave the probe's last value in probe_now. Every trial
     is echoed as 'search LABEL TRIAL VALUE' and the end as 'found LABEL CODE';
     'point LABEL INDEX' ahead of each solution lets a failed one be traced to
     its trial. The bookkeeping vectors live in the const plot, since every
@@ -48,13 +48,14 @@ def search_block(label, probe, threshold, apply, bits=5, transient=(), decide=No
     """
     if transient and decide is None:
         raise ValueError("a transient trial needs its decision lines")
+    levels = transient if isinstance(transient, dict) else dict.fromkeys(transient, 1)
     lines = ["setplot const", f"let {label}_code = 0"]
     for index in range(bits):
         weight = 2 ** (bits - 1 - index)
         lines += ["setplot const", f"let {label}_trial = {label}_code + {weight}", apply(f"{label}_trial"),
                   f"echo point {label} {index}"]
-        if index in transient:
-            lines.append(decide(probe))
+        if index in levels:
+            lines.append(decide(probe, levels[index]))
         else:
             lines += ["op", f"let probe_now = {probe}"]
         lines += ["set probe_value = $&probe_now", "setplot const", f"let {label}_probe = $probe_value",
@@ -64,15 +65,20 @@ def search_block(label, probe, threshold, apply, bits=5, transient=(), decide=No
     return "\n".join(lines) + "\n"
 
 
-def comparator_trial(probe, wait=16e-6):
+def comparator_trial(probe, level=1, wait=16e-6):
     """A trial as the comparator makes it: equalized, released for the search's 16-cycle wait, then read.
 
     The transient starts from the equalized operating point, which always
     converges, so it serves where the trial's own operating point does not.
+    Level 2 holds the step to 20 ns for a transient that stopped on a too
+    small step at level 1.
     """
+    if level not in (1, 2):
+        raise ValueError(f"no transient trial of level {level}")
+    steps = "100n {:.4g}".format(wait + 100e-9) if level == 1 else "5n {:.4g} 0 20n".format(wait + 100e-9)
     return "\n".join([
         "alter @vequalize[pulse] = [ $&logic_level 0 100n 5n 5n 1 2 ]",
-        f"tran 100n {wait + 100e-9:.4g}",
+        f"tran {steps}",
         "let last_index = length(time) - 1",
         f"let probe_now = {probe}[last_index]",
         "alter @vequalize[pulse] = [ 0 $&logic_level 1 5n 5n 1u 1 ]",
@@ -111,14 +117,15 @@ def equalized_start(label, range_bit, current):
     return lines
 
 
-def control(threshold, transient=frozenset()):
-    """The whole run; transient holds the (range, trial index) pairs that a transient decides."""
+def control(threshold, transient=None):
+    """The whole run; transient maps the (range, trial index) pairs that a transient decides to their level."""
+    transient = transient or {}
     # alter keeps the circuit, so each point starts from the last solution
     lines = [".control", "set noaskquit", "op", "let level_now = v(vddd)", "set level_value = $&level_now",
              "setplot const", "let logic_level = $level_value"]
     for name, range_bit, current, _ in RANGES:
         lines += equalized_start(name, range_bit, current)
-        chosen = {index for label, index in transient if label == name}
+        chosen = {index: level for (label, index), level in transient.items() if label == name}
         lines.append(search_block(name, PROBE, threshold, apply_code, transient=chosen, decide=comparator_trial))
         lines.append("alter vcal dc = 0")
         lines.append(output_block(name, f"{name}_code", apply_code))
@@ -127,7 +134,7 @@ def control(threshold, transient=frozenset()):
     return "\n".join(lines)
 
 
-def deck(header, netlist, vdd, transient=frozenset(), irefcal=1e-6):
+def deck(header, netlist, vdd, transient=None, irefcal=1e-6):
     return "\n".join([
         "* trim search by operating points",
         f".include {header}",
@@ -170,8 +177,7 @@ def failed_points(log):
     return [line for _, line in traced_failures(log)]
 
 
-FAILURE = re.compile(r"source stepping failed|transient op|simulation\(s\) aborted|iteration limit|"
-                     r"singular matrix|^\s*error|no such variable|not available", re.I)
+FAILURE = UNSOLVED
 
 
 def traced_failures(log):
@@ -192,11 +198,11 @@ def run(folder, header, netlist, vdd, irefcal=1e-6, rounds=4):
     Deciding one trial differently may send the search down another path, so
     the run is repeated with each newly failed trial added, at most rounds times.
     """
-    transient = set()
+    transient = {}
     for attempt in range(rounds):
         path = os.path.join(folder, f"trim{attempt}.sp")
         with open(path, "w") as handle:
-            handle.write(deck(header, netlist, vdd, frozenset(transient), irefcal))
+            handle.write(deck(header, netlist, vdd, transient, irefcal))
         done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", path], cwd=folder,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         log = done.stdout
@@ -206,7 +212,7 @@ def run(folder, header, netlist, vdd, irefcal=1e-6, rounds=4):
             raise RuntimeError(f"ngspice stopped with exit code {done.returncode}, see {folder}/trim{attempt}.log")
         failures = traced_failures(log)
         if not failures:
-            return parse(log), sorted(transient)
+            return parse(log), transient
         try:
             transient = retried(failures, transient)
         except RuntimeError as error:
@@ -215,11 +221,15 @@ def run(folder, header, netlist, vdd, irefcal=1e-6, rounds=4):
 
 
 def retried(failures, transient):
-    """The trials to decide by a transient next time, or an error where a failure lies outside a trial or repeats."""
-    lost = [line for point, line in failures if point is None or not isinstance(point[1], int) or point in transient]
+    """The trials to decide by a transient next time, each at the next level, or an error.
+
+    A failure outside a trial, or in a transient that already ran at the finest
+    level, ends the run.
+    """
+    lost = [line for point, line in failures if point is None or not isinstance(point[1], int) or transient.get(point) == 2]
     if lost:
         raise RuntimeError(f"an operating point did not converge outside a trial or in a transient trial ({lost[0]})")
-    return set(transient) | {point for point, _ in failures}
+    return {**transient, **{point: transient.get(point, 0) + 1 for point, _ in failures}}
 
 
 def figures_of(found, outputs, trials, bits=5):
@@ -249,8 +259,8 @@ def main():
     for name in ("code_low", "code_high"):
         print(f"{name} = {figures[name]}")
     print(f"transient_trials = {len(transient)}")
-    for label, index in transient:
-        print(f"note: trial {index} of the {label} range was decided by a transient of the comparator")
+    for (label, index), level in sorted(transient.items()):
+        print(f"note: trial {index} of the {label} range was decided by a transient of the comparator (level {level})")
 
 
 if __name__ == "__main__":

@@ -117,3 +117,31 @@ code inward of the finger-ratio prediction (3 and 29 for IREF_CAL at 0.93 and
 bit-order cases place IREF_CAL mid-step between the run-mode outputs of the
 schematic at tt less the half element's share, not by the finger ratio, which
 put the first case one code high.
+
+A zero-input figure from a transient op
+---------------------------------------
+
+The zero bench at ss_cold read 7.06 nA, over the 5 nA row, although the
+circuit leaks about 0.16 nA there. With IREF_CAL set to zero, the gate lines of
+the bench's reference mirror had no defined level, the operating point failed,
+and ngspice fell back to a transient op. That leaves the input node, which
+only a 10 Gohm shunt and leakage define, far from its operating point. The
+mirror's gate lines now carry 10 Gohm shunts, and the zero, input_dc and
+core_dc benches fail a run whose log shows a transient op.
+
+Mismatch in the bench references
+--------------------------------
+
+The first full trim run with the bench's reference mirrors gave trimmed errors
+up to 3.9 %, because the kit drew mismatch for the mirror's own devices too,
+and its 40 um by 2 um devices in weak inversion put about 2 % of sigma on the
+reference current. The gain error is measured against the bench's current,
+so the mirror's devices are now simulated without mismatch (mm_ok=0), and the
+worst trimmed error fell to 0.33 %.
+
+A transient trial that stopped on its step
+------------------------------------------
+
+One trim run of 120 stopped in the transient that decided a trial, on a step
+too small just after ``equalize`` fell. Such a trial is now run again with
+the step held to 20 ns, and only a second failure ends the run.

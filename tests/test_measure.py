@@ -294,6 +294,28 @@ class SuccessiveApproximation(unittest.TestCase):
         self.assertEqual(measure.sar_code(lambda code: code < 19), 0)
 
 
+class SolvedPoints(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".log", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_converged_log_passes(self):
+        measure.check_solved(self.write("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nout = 1\n"))
+
+    def test_transient_op_fails(self):
+        with self.assertRaises(ValueError):
+            measure.check_solved(self.write("Warning: source stepping failed\nNote: Transient op started\nout = 1\n"))
+
+    def test_missing_and_empty_logs_fail(self):
+        with self.assertRaises(ValueError):
+            measure.check_solved("/nonexistent/run.log")
+        with self.assertRaises(ValueError):
+            measure.check_solved(self.write("\n"))
+
+
 class DividerCodes(unittest.TestCase):
     def test_nominal_code_sits_just_below_unity(self):
         self.assertAlmostEqual(measure.calibration_ratio(16), 29 / 27 * 404 / 435)

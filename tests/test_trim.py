@@ -22,8 +22,8 @@ def apply_known(vector):
     return f"alter vstage dc = $&{vector}\nlet load_now = 1 + {vector}\nalter iload dc = $&load_now"
 
 
-def known_transient(probe):
-    return f"tran 1u 10u\nlet last_index = length(time) - 1\nlet probe_now = {probe}[last_index]"
+def known_transient(probe, level=1):
+    return f"tran {level}u 10u\nlet last_index = length(time) - 1\nlet probe_now = {probe}[last_index]"
 
 
 def run_search(threshold, label="known", transient=()):
@@ -52,7 +52,7 @@ class SearchOnKnownCircuit(unittest.TestCase):
 
     def test_trials_decided_by_a_transient_agree(self):
         for threshold in (5, 16, 30.5):
-            (found, _, trials), log = run_search(threshold, transient={0, 3})
+            (found, _, trials), log = run_search(threshold, transient={0: 1, 3: 2})
             self.assertEqual(found.get("known"), measure.sar_code(lambda code: code > threshold), f"threshold {threshold}")
             self.assertEqual(len(trials["known"]), 5)
             self.assertEqual(trim.failed_points(log), [])
@@ -101,11 +101,24 @@ class ParseLog(unittest.TestCase):
         self.assertEqual(trim.traced_failures("Note: transient op started\n"), [(None, "Note: transient op started")])
 
     def test_retry_takes_failed_trials_only(self):
-        self.assertEqual(trim.retried([(("low", 2), "x"), (("high", 0), "y")], set()), {("low", 2), ("high", 0)})
-        self.assertEqual(trim.retried([(("high", 4), "x")], {("low", 2)}), {("low", 2), ("high", 4)})
-        for failures, transient in (([(("low", "start"), "x")], set()), ([(None, "x")], set()), ([(("low", 1), "x")], {("low", 1)})):
+        self.assertEqual(trim.retried([(("low", 2), "x"), (("high", 0), "y")], {}), {("low", 2): 1, ("high", 0): 1})
+        self.assertEqual(trim.retried([(("high", 4), "x")], {("low", 2): 1}), {("low", 2): 1, ("high", 4): 1})
+
+    def test_a_failed_transient_is_retried_finer_once(self):
+        self.assertEqual(trim.retried([(("low", 2), "x")], {("low", 2): 1}), {("low", 2): 2})
+        with self.assertRaises(RuntimeError):
+            trim.retried([(("low", 2), "x")], {("low", 2): 2})
+
+    def test_failures_outside_trials_end_the_run(self):
+        for failures in ([(("low", "start"), "x")], [(None, "x")]):
             with self.assertRaises(RuntimeError):
-                trim.retried(failures, transient)
+                trim.retried(failures, {})
+
+    def test_transient_levels(self):
+        self.assertIn("tran 100n", trim.comparator_trial("v(x)"))
+        self.assertIn("0 20n", trim.comparator_trial("v(x)", 2))
+        with self.assertRaises(ValueError):
+            trim.comparator_trial("v(x)", 3)
 
     def test_unsolved_points_are_caught(self):
         self.assertTrue(trim.failed_points("Note: transient op started\n"))
