@@ -100,20 +100,26 @@ echo output {label} $output_value
 """
 
 
-def equalized_start(label, range_bit, current):
+def equalized_start(label, range_bit, current, previous=(0, 1e-6)):
     """Enter calibration of a range with equalize held high, as the search starts each trial.
 
     The summing node is then tied to the first stage's trip point, which always
     converges. The range is switched at the old current and the input then
-    stepped up to the new one, so each point starts near the last.
+    stepped up to the new one, so each point starts near the last. previous
+    holds the range and current already applied, whose points are not solved
+    again.
     """
+    old_range, old_current = previous
     lines = [f"echo point {label} start", "alter @vequalize[pulse] = [ $&logic_level $&logic_level 1 5n 5n 1u 1 ]",
-             "alter vcal dc = $&logic_level", "op",
-             f"let range_level = logic_level * {range_bit}", "alter vrange dc = $&range_level", "op"]
+             "alter vcal dc = $&logic_level", "op"]
+    if range_bit != old_range:
+        lines += [f"let range_level = logic_level * {range_bit}", "alter vrange dc = $&range_level", "op"]
     for step in RAMP:
-        if step < current:
+        if old_current < step < current:
             lines += [f"alter ipd dc = {step}", "op"]
-    lines += [f"alter ipd dc = {current}", "op", "alter @vequalize[pulse] = [ 0 $&logic_level 1 5n 5n 1u 1 ]"]
+    if current != old_current:
+        lines += [f"alter ipd dc = {current}", "op"]
+    lines.append("alter @vequalize[pulse] = [ 0 $&logic_level 1 5n 5n 1u 1 ]")
     return lines
 
 
@@ -123,8 +129,10 @@ def control(threshold, transient=None):
     # alter keeps the circuit, so each point starts from the last solution
     lines = [".control", "set noaskquit", "op", "let level_now = v(vddd)", "set level_value = $&level_now",
              "setplot const", "let logic_level = $level_value"]
+    previous = (0, 1e-6)
     for name, range_bit, current, _ in RANGES:
-        lines += equalized_start(name, range_bit, current)
+        lines += equalized_start(name, range_bit, current, previous)
+        previous = (range_bit, current)
         chosen = {index: level for (label, index), level in transient.items() if label == name}
         lines.append(search_block(name, PROBE, threshold, apply_code, transient=chosen, decide=comparator_trial))
         lines.append("alter vcal dc = 0")

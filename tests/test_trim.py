@@ -114,6 +114,16 @@ class ParseLog(unittest.TestCase):
             with self.assertRaises(RuntimeError):
                 trim.retried(failures, {})
 
+    def test_range_entry_solves_only_what_changed(self):
+        low = trim.equalized_start("low", 0, 1e-6)
+        self.assertEqual(low.count("op"), 1)
+        high = trim.equalized_start("high", 1, 50e-6, (0, 1e-6))
+        self.assertEqual([line for line in high if line.startswith("alter ipd")],
+                         ["alter ipd dc = 2e-06", "alter ipd dc = 5e-06", "alter ipd dc = 1e-05", "alter ipd dc = 2e-05",
+                          "alter ipd dc = 5e-05"])
+        self.assertEqual(high.count("op"), 7)
+        self.assertIn("alter vrange dc = $&range_level", high)
+
     def test_transient_levels(self):
         self.assertIn("tran 100n", trim.comparator_trial("v(x)"))
         self.assertIn("0 20n", trim.comparator_trial("v(x)", 2))
