@@ -118,6 +118,13 @@ bit-order cases place IREF_CAL mid-step between the run-mode outputs of the
 schematic at tt less the half element's share, not by the finger ratio, which
 put the first case one code high.
 
+In the first CI run with the drawn core the low range at ss_cold landed on
+code 4 for IREF_CAL at 0.93 uA, two codes from the prediction, since at
+-40 C the step was about 10 % larger than the finger ratio. The divider
+fingers were lengthened from 4 um to 8 um, which weakens the pull of the drain
+voltage on a finger's current, and the same case then landed on codes 3 and 2
+(trim_span at ss_cold on the schematic).
+
 A zero-input figure from a transient op
 ---------------------------------------
 

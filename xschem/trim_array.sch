@@ -21,19 +21,19 @@ C {ipin.sym} -200 260 0 0 {name=p14 lab=trim_b1}
 C {ipin.sym} -200 280 0 0 {name=p15 lab=trim_b0}
 C {ipin.sym} -200 300 0 0 {name=p16 lab=cal_h}
 C {ipin.sym} -200 320 0 0 {name=p17 lab=cal_b}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mfix l=4u w=372u ng=372 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {fixed group, 372 fingers of 1 um x 4 um, long so that a finger at vdd carries its own share} 240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mfix l=8u w=372u ng=372 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fixed group, 372 fingers of 1 um x 8 um, long so that a finger with 3 V across it (at vdd) carries what one with 1.5 V (on steer) does} 240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=vcn1}
 C {lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 0 0 0 {name=Ms0 l=4u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 0 0 0 {name=Ms0 l=8u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {bit 0 to steer, 2 fingers (one LSB) like every finger of the divider} 500 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 -30 0 0 {name=l5 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=gs0}
 C {lab_pin.sym} 480 30 0 0 {name=l7 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 480 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=Mv0 l=4u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=Mv0 l=8u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {bit 0 to vdd, the same 2 fingers, so the density never moves with the code} 760 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=gv0}
@@ -70,12 +70,12 @@ C {lab_pin.sym} 220 170 0 0 {name=l33 sig_type=std_logic lab=gv0}
 C {lab_pin.sym} 180 200 0 0 {name=l34 sig_type=std_logic lab=trim_h0}
 C {lab_pin.sym} 220 230 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 200 0 0 {name=Ms1 l=4u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 200 0 0 {name=Ms1 l=8u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 170 0 0 {name=l37 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 440 200 0 0 {name=l38 sig_type=std_logic lab=gs1}
 C {lab_pin.sym} 480 230 0 0 {name=l39 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 480 200 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=Mv1 l=4u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=Mv1 l=8u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 170 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 200 0 0 {name=l42 sig_type=std_logic lab=gv1}
 C {lab_pin.sym} 740 230 0 0 {name=l43 sig_type=std_logic lab=dout}
@@ -110,12 +110,12 @@ C {lab_pin.sym} 220 370 0 0 {name=l65 sig_type=std_logic lab=gv1}
 C {lab_pin.sym} 180 400 0 0 {name=l66 sig_type=std_logic lab=trim_h1}
 C {lab_pin.sym} 220 430 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 400 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 400 0 0 {name=Ms2 l=4u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 400 0 0 {name=Ms2 l=8u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 370 0 0 {name=l69 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 440 400 0 0 {name=l70 sig_type=std_logic lab=gs2}
 C {lab_pin.sym} 480 430 0 0 {name=l71 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 480 400 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=Mv2 l=4u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=Mv2 l=8u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 370 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 400 0 0 {name=l74 sig_type=std_logic lab=gv2}
 C {lab_pin.sym} 740 430 0 0 {name=l75 sig_type=std_logic lab=dout}
@@ -150,12 +150,12 @@ C {lab_pin.sym} 220 570 0 0 {name=l97 sig_type=std_logic lab=gv2}
 C {lab_pin.sym} 180 600 0 0 {name=l98 sig_type=std_logic lab=trim_h2}
 C {lab_pin.sym} 220 630 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 600 0 0 {name=Ms3 l=4u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 600 0 0 {name=Ms3 l=8u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 570 0 0 {name=l101 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 440 600 0 0 {name=l102 sig_type=std_logic lab=gs3}
 C {lab_pin.sym} 480 630 0 0 {name=l103 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 480 600 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=Mv3 l=4u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=Mv3 l=8u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 570 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 600 0 0 {name=l106 sig_type=std_logic lab=gv3}
 C {lab_pin.sym} 740 630 0 0 {name=l107 sig_type=std_logic lab=dout}
@@ -190,12 +190,12 @@ C {lab_pin.sym} 220 770 0 0 {name=l129 sig_type=std_logic lab=gv3}
 C {lab_pin.sym} 180 800 0 0 {name=l130 sig_type=std_logic lab=trim_h3}
 C {lab_pin.sym} 220 830 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 800 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 800 0 0 {name=Ms4 l=4u w=32u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 800 0 0 {name=Ms4 l=8u w=32u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 770 0 0 {name=l133 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 440 800 0 0 {name=l134 sig_type=std_logic lab=gs4}
 C {lab_pin.sym} 480 830 0 0 {name=l135 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 480 800 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=Mv4 l=4u w=32u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=Mv4 l=8u w=32u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 770 0 0 {name=l137 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 800 0 0 {name=l138 sig_type=std_logic lab=gv4}
 C {lab_pin.sym} 740 830 0 0 {name=l139 sig_type=std_logic lab=dout}
@@ -230,13 +230,13 @@ C {lab_pin.sym} 220 970 0 0 {name=l161 sig_type=std_logic lab=gv4}
 C {lab_pin.sym} 180 1000 0 0 {name=l162 sig_type=std_logic lab=trim_h4}
 C {lab_pin.sym} 220 1030 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1000 0 0 {name=l164 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 1000 0 0 {name=Mhs l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 1000 0 0 {name=Mhs l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {half-LSB element, 1 finger, joins steer in run mode} 500 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 970 0 0 {name=l165 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 440 1000 0 0 {name=l166 sig_type=std_logic lab=ghs}
 C {lab_pin.sym} 480 1030 0 0 {name=l167 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 480 1000 0 0 {name=l168 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=Mhv l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=Mhv l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {half-LSB element to vdd while cal_h is high} 760 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 970 0 0 {name=l169 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 1000 0 0 {name=l170 sig_type=std_logic lab=ghv}
