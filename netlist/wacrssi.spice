@@ -30,9 +30,9 @@ xc_g g vss cparasitic c=6f
 xc_tcopy tcopy vss cparasitic c=19f
 xc_dout dout vss cparasitic c=9f
 xc_steer steer vss cparasitic c=3f
-xc_cal_core cal_h cal_b cparasitic c=21f
-xc_cal_h_core cal_h vss cparasitic c=6f
-xc_cal_b_core cal_b vss cparasitic c=12f
+xc_cal_core cal_h cal_b cparasitic c=26f
+xc_cal_h_core cal_h vss cparasitic c=8f
+xc_cal_b_core cal_b vss cparasitic c=15f
 
 * estimated wire loads, the input and output pins' routing beyond the core
 xc_in in vss cparasitic c=100f
