@@ -4,9 +4,13 @@
 .include $ROOT/benches/channel.inc
 
 * reference currents mid-step between each case's code and the next, from the
-* run-mode outputs of the schematic at tt less the half element's share
+* run-mode outputs of the extracted core at tt less the half element's share
 .param case=6
-.param irefcal={case == 6 ? 0.946361u : case == 21 ? 1.026227u : case == 24 ? 1.042325u : 0}
+.param irefcal={case == 6 ? 0.950306u : case == 21 ? 1.027240u : case == 24 ? 1.042678u : 0}
+
+* a 10 Gohm shunt on every node, since the drawn core once stopped on a too small step
+* at a trial's edge without it; it draws at most 0.33 nA, under 1e-3 of an lsb step
+.options rshunt=1e10
 
 * reads the case back for the post script
 vcase case_level 0 {case}
@@ -14,7 +18,8 @@ vcase case_level 0 {case}
 .control
 set num_threads=1
 save v(vdd) v(xtop.sum) v(vddd) v(busy) v(calrange) v(case_level) v(low4) v(low3) v(low2) v(low1) v(low0)
-tran 200n 150u
+* a 50 ns step at most, since the drawn core once stopped on a too small step near 104 us
+tran 200n 150u 0 50n
 
 * the low range's search ends near 133 us, and the high range's wait then runs
 meas tran range_switch when v(calrange)=0.6 rise=1

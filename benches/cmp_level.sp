@@ -6,8 +6,9 @@ comparator output levels at the logic input, both decisions
 .param tequalize=2u tstrobe=19u
 
 .save v(cmp) v(vddd)
-* a 1 ns step at most, so that a glitch at the strobe is the circuit's and not the solver's
-.tran 1n 24u 0 1n
+* a 5 ns step at most, so that a glitch at the strobe is the circuit's and not the solver's
+* (1 ns gave the same peak at tt to four digits, 50 ns an 81 mV glitch of its own)
+.tran 1n 24u 0 5n
 
 * code 31 puts the output about 7 % above iref_cal and code 0 about 8 % below
 .control

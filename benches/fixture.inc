@@ -3,8 +3,12 @@ vsupply vdd 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
 vlogic vddd 0 pwl(0 {vddd*(1-ramp)} {tramp} {vddd})
 vreference vrefsrc 0 1.5
 rreference vrefsrc vref 1k
-xbiasref vdd ibias bench_reference current=1u
-xrefcal vdd iref_cal bench_reference current={irefcal}
+* the references hang from a supply of their own, so that the supply current is the
+* channel's, and vibias reads the bias current that the channel is fed
+vbenchsupply benchvdd 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
+xbiasref benchvdd ibiasfeed bench_reference current=1u
+vibias ibiasfeed ibias 0
+xrefcal benchvdd iref_cal bench_reference current={irefcal}
 .include reference.inc
 
 * photodiode: photocurrent, junction capacitance and series resistance, cathode at vdd

@@ -12,8 +12,8 @@ BENCHES = {
     "settle": (("settle_low_us", "settle_low.txt", STEP),
                ("settle_high_us", "settle_high.txt", STEP)),
     "recovery": (("settle_range_change_us", "settle_range.txt", STEP),
-                 ("recovery_dark_100u_us", "settle_dark_100u.txt", STEP + DARK),
-                 ("recovery_dark_50n_us", "settle_dark_50n.txt", STEP + DARK)),
+                 ("recovery_dark_100u_us", "settle_dark_100u.txt", STEP + DARK)),
+    "recovery_low": (("recovery_dark_50n_us", "settle_dark_50n.txt", STEP + DARK),),
 }
 
 if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

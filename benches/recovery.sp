@@ -29,16 +29,6 @@ reset
 tran 10n 215u 0
 let iout = -i(vadc)
 wrdata settle_dark_100u.txt iout v(in)
-
-* 200 us of darkness, then 50 nA in the low range
-alterparam i0 = 50n
-alterparam i1 = 50n
-alterparam range0 = 0
-alterparam range1 = 0
-reset
-tran 10n 305u 0
-let iout = -i(vadc)
-wrdata settle_dark_50n.txt iout v(in)
 .endc
 
 .end

@@ -184,8 +184,9 @@ was made, the rest was worked by hand.
        step, which showed an 81 mV glitch at the strobe in the code-0 run. With
        a 1 ns step the peak is 1.3 mV, so the figure came from the solver.
      - minor
-     - The cmp_level bench steps 1 ns at most, and the row holds the peak as a
-       share of vddd.
+     - The cmp_level bench steps 5 ns at most, which gave the same peak as a
+       1 ns step at tt to four digits, and the row holds the peak as a share
+       of vddd.
      - row comparator_peak
    * - 16
      - Without mismatch every corner's search makes the same trials, so a
@@ -310,3 +311,67 @@ the architecture's own review).
      - The tail copies are drawn in a row of their own outside the matched
        array.
      - LVS of the core cell; row loop_phase_margin
+
+Findings on the drawn core and its benches
+------------------------------------------
+
+The changes made while the core was drawn (the folded extractions in every
+bench, the core's strap ports, the bench references, the comparator's bias
+and switch sizes, the 8 um divider fingers, the transient trials and the new
+rows) were reviewed by a reviewer with no part in them, from the CI run on a
+clean clone and one operating point of the extracted core at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The channel's bit-order cases placed IREF_CAL from the schematic with
+       4 um divider fingers. On the extracted core with 8 um fingers the step
+       is 5.11 nA, and the case for code 6 sat 1.2 nA below the code-6 output,
+       so it would end on code 5. Its transient also stopped on a too small
+       step 6.8 us into the trial at code 6.
+     - serious
+     - The references were placed again, mid-step between the run-mode
+       outputs of the extracted core at tt less the half element's share,
+       each about 0.55 LSB above its code. The deck carries a 10 Gohm shunt
+       on every node and a 50 ns step limit.
+     - row channel_code_order at tt (cases 6, 21 and 24)
+   * - 28
+     - The quiescent-current figure counted the 2 uA that the bench's IBIAS
+       mirror draws for its own input and cascode branches, 28 % of the
+       7.03 uA it read.
+     - minor
+     - The bench references hang from a supply of their own, and the iq bench
+       adds the bias current that the channel is fed to the channel's supply
+       current (5.03 uA at tt).
+     - row quiescent_current
+   * - 29
+     - The README, the crossings record and a comparator note gave figures of
+       the schematic or of the 4 um divider after the core was drawn.
+     - minor
+     - The results tables were rebuilt from the last CI run, the crossings
+       were run again on the drawn core, and the notes were corrected.
+     - README results; ``doc/crossings.rst``
+   * - 30
+     - The input-noise stretch figure rose from 0.31 nA to 0.85 nA in the
+       same change that replaced the noiseless ideal IBIAS source by the
+       bench's PMOS mirror and brought in the extracted core. The
+       contributions of the two were not separated.
+     - minor
+     - None yet. The stretch row is still met. The per-device contributions
+       are to be printed once, to tell the bench's own noise from the
+       channel's.
+     - stretch row input_noise (printed, gates nothing)
+   * - 31
+     - The trim-span rows are met with no margin: the top end misses by one
+       code at every corner and the bottom end by one code at ss_cold.
+     - minor
+     - None beyond the 8 um fingers. The rows allow one code, and the search
+       never ended at an end stop.
+     - rows trim_span_bottom and trim_span_top

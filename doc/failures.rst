@@ -102,7 +102,8 @@ except at the rising ``cal`` edge, where the 0.5 um by 4 um switch that holds
 it at vdd while idle released its channel charge onto it and lifted it to
 3.6 V for about 80 ns. That switch and the one on ``iref_cal`` are now
 0.45 um long, and the edge lifts the node by about 70 mV for a few
-nanoseconds (row sum_peak, 102.2 % at tt). A half-size dummy switch and up to
+nanoseconds on the schematic at tt (102.2 % of vdd) and by about 10 mV with
+the extracted core (row sum_peak, 100.3 % at worst in CI). A half-size dummy switch and up to
 150 fF on the node removed no more than half of that, so neither was kept.
 
 Divider steps larger than the finger ratio

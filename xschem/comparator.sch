@@ -77,7 +77,7 @@ C {lab_pin.sym} 1060 230 0 1 {name=l41 lab=sum}
 C {lab_pin.sym} 1020 200 0 0 {name=l42 lab=cal_h}
 C {lab_pin.sym} 1060 170 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1060 200 0 1 {name=l44 lab=vdd}
-T {short, so the charge it lets go as cal_h rises kicks sum only about 70 mV over vdd} 1080 240 0 0 0.2 0.2 {}
+T {short, so the charge it lets go as cal_h rises lifts sum by tens of millivolts at most} 1080 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 200 0 0 {name=MS6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 170 0 1 {name=l45 lab=iref}
 C {lab_pin.sym} 1440 200 0 0 {name=l46 lab=cal_b}

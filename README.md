@@ -48,48 +48,69 @@ the drawn core is described in [doc/layout.rst](doc/layout.rst).
 
 ## Results
 
-All figures come from one `signoff run signoff/wacrssi.toml` in CI on a clean
-clone, on the schematics with estimated wire loads (no layout is drawn yet).
-Each is the worst over the corners tt, ss_cold (ss, 3.0 V, -40 C) and ff_hot
-(ff, 3.6 V, 85 C) and over the listed conditions.
+The figures below come from the CI run of `.ci/run` on a clean clone that
+preceded the last changes to the channel_code and cmp_level benches (it is
+named "CI" in the tables), unless a row says otherwise. In every bench of
+`signoff/wacrssi.toml` the three core leaves (rgc_input, mirror and
+trim_array) are simulated from their folded Magic extractions and the bias
+cell, comparator and level shifters from their schematics with estimated wire
+loads, which the Source column calls "extracted core". Each figure is the worst
+over the corners tt, ss_cold (ss, 3.0 V, -40 C) and ff_hot (ff, 3.6 V, 85 C)
+and over the listed conditions.
 
-| Row | Limit | Figure | Where | Source |
+| Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
-| main_tt: whole channel, calibrated by its own search, worst of 1 uA low and 50 uA high | 1.5 % | 0.147 % | tt | schematic, channel bench |
-| main: the same at every corner | 1.5 % | 0.214 % | ss_cold | schematic, channel bench |
-| input_shift: input node movement, 50 nA to 100 uA, both ranges | 20 mV | 4.52 mV | ff_hot | schematic, input_dc bench |
-| gain_error_trimmed_low: 1 uA, 20 mismatch samples, vout 1.3 and 1.7 V | 1.5 % | 0.42 % in 115 of 120 runs, 5 runs did not converge | tt, ff_hot | schematic, trim bench (pending) |
-| gain_error_trimmed_high: 50 uA, the same samples | 1.5 % | 0.67 % in 115 of 120 runs, 5 runs did not converge | tt, ff_hot | schematic, trim bench (pending) |
-| nonlinearity_low: deviation from the best-fit line, percent of reading | 1 % | 0.069 % | tt, vout 1.7 V | schematic, input_dc bench |
-| nonlinearity_high | 1 % | 0.080 % | tt, vout 1.7 V | schematic, input_dc bench |
-| settling_low: 100 nA to 1 uA from 2 pF, to 1 % | 10 us | 3.19 us | ff_hot | schematic, settle bench |
-| settling_high: 10 to 100 uA from 2 pF, to 1 % | 1 us | 0.147 us | ff_hot | schematic, settle bench |
-| zero_input_output: untrimmed, both ranges | 5 nA | 0.19 nA | tt | schematic, zero bench |
-| quiescent_current: zero input, comparator off | 100 uA | 5.03 uA | tt | schematic, iq bench |
-| loop_phase_margin: 50 nA to 100 uA, both ranges, 0.5 and 2 pF | 45 deg | 63.5 deg | ff_hot, 2 pF | schematic, loop bench |
-| startup: output within 1 % after a 10 us supply ramp | 50 us | 12.0 us | ff_hot | schematic, startup bench |
-| logic_bench: search testbench failures (against a comparator model) | 0 | 0 | Icarus | RTL, logic bench |
-| logic_reset: outputs unknown after reset | 0 | 0 | Icarus | RTL, logic bench |
+| main_tt: whole channel, calibrated by its own search, worst of 1 uA low and 50 uA high | 1.5 % | 0.092 % | tt | extracted core, CI, channel bench |
+| main: the same at every corner | 1.5 % | 0.095 % | ff_hot | extracted core, CI, channel bench |
+| input_shift: input node movement, 50 nA to 100 uA, both ranges | 20 mV | 4.56 mV | ff_hot | extracted core, CI, input_dc bench |
+| gain_error_trimmed_low: 1 uA, 20 mismatch samples, vout 1.3 and 1.7 V | 1.5 % | 0.45 % | tt, sample 20 | extracted core, CI, trim bench |
+| gain_error_trimmed_high: 50 uA, the same samples | 1.5 % | 0.32 % | tt, sample 6 | extracted core, CI, trim bench |
+| nonlinearity_low: deviation from the best-fit line, percent of reading | 1 % | 0.081 % | ff_hot, vout 1.3 V | extracted core, CI, input_dc bench |
+| nonlinearity_high | 1 % | 0.085 % | ff_hot, vout 1.3 V | extracted core, CI, input_dc bench |
+| settling_low: 100 nA to 1 uA from 2 pF, to 1 % | 10 us | 3.39 us | ff_hot | extracted core, CI, settle bench |
+| settling_high: 10 to 100 uA from 2 pF, to 1 % | 1 us | 0.378 us | ff_hot | extracted core, CI, settle bench |
+| zero_input_output: untrimmed, both ranges | 5 nA | 0.19 nA | tt | extracted core, CI, zero bench |
+| quiescent_current: zero input, comparator off | 100 uA | 7.03 uA | tt | extracted core, CI, iq bench (includes the 3 uA that the bench's IBIAS mirror draws) |
+| loop_phase_margin: 50 nA to 100 uA, both ranges, 0.5 and 2 pF | 45 deg | 63.4 deg | ff_hot, 2 pF | extracted core, CI, loop bench |
+| startup: output within 1 % after a 10 us supply ramp | 50 us | 13.5 us | ss_cold | extracted core, CI, startup bench |
+| logic_bench: search testbench failures (against a comparator model) | 0 | 0 | Icarus | RTL, CI, logic bench |
+| logic_reset: outputs unknown after reset | 0 | 0 | Icarus | RTL, CI, logic bench |
 | model_gain | 1 % | not built | | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | pending |
-| input_noise (stretch): 1 kHz to 1 MHz at 100 nA, 2 pF | 1 nA | 0.31 nA | ff_hot | schematic, noise bench (estimate from .noise) |
-| trimmed gain, 0.5 % (stretch) | 0.5 % | not judged, 5 runs did not converge; high range reached 0.67 % | | schematic, trim bench |
+| input_noise (stretch): 1 kHz to 1 MHz at 100 nA, 2 pF | 1 nA | 0.85 nA | tt | extracted core, CI, noise bench (estimate from .noise, with the noise of the bench's reference mirrors) |
+| trimmed gain, 0.5 % (stretch), both ranges | 0.5 % | 0.45 % | tt, sample 20 | extracted core, CI, trim bench |
 
 The project's own rows hold the design to cases that the specification's rows
 do not reach.
 
-| Row | Limit | Figure | Where | Source |
+| Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
-| trim_step_spread: trim step's distance from its mean, 50 nA to 2 uA | 10 % | 1.54 % | ss_cold | schematic, trim_step bench |
-| comparator_high_level: comparator output high, percent of vddd | at least 90 % | 100 % | every corner | schematic, cmp_level bench |
-| comparator_peak: comparator output peak, percent of vddd | 110 % | 100.4 % | ff_hot | schematic, cmp_level bench |
-| comparator_low_level | 100 mV | 0.00002 mV | ff_hot | schematic, cmp_level bench |
+| sum_peak: comparator's summing node over the whole calibration, percent of vdd | 103 % | 100.3 % | ss_cold | extracted core, CI, channel bench |
+| trim_span_bottom: codes from code 2 with IREF_CAL at 0.93 uA, both ranges | 1 | 1 | every corner | extracted core, CI, trim_span bench |
+| trim_span_top: codes from code 30 with IREF_CAL at 1.07 uA, both ranges | 1 | 1 | every corner | extracted core, CI, trim_span bench |
+| channel_code_order: codes from 6, 21 and 24 with IREF_CAL mid-step above each | 0 | FIGURE_CODE | tt | extracted core, channel_code bench, RUN_CODE |
+| trim_step_spread: trim step's distance from its mean, 50 nA to 2 uA | 10 % | 1.42 % | ss_cold | extracted core, CI, trim_step bench |
+| comparator_high_level: comparator output high, percent of vddd | at least 90 % | 100 % | every corner | extracted core, CI, cmp_level bench (1 ns step) |
+| comparator_peak: comparator output peak, percent of vddd | 110 % | 105.9 % | tt | extracted core, CI, cmp_level bench (1 ns step) |
+| comparator_low_level | 100 mV | 0.00002 mV | ff_hot | extracted core, CI, cmp_level bench (1 ns step) |
+| recovery_dark_50n (stretch): output within 1 % after 200 us of darkness, then 50 nA | 20 us | 36.3 us, missed | ff_hot | extracted core, CI, recovery_low bench |
+| recovery_dark_100u (stretch): the same, then 100 uA in the high range | 20 us | 0.63 us | ff_hot | extracted core, CI, recovery bench |
+| range_change (stretch): run-mode change from the low to the high range at 2 uA | 10 us | 8.65 us | ff_hot | extracted core, CI, recovery bench |
 
-In the same run the channel's search ended at code 16 in both ranges at every
-corner, since the channel is simulated without mismatch. Across the trim
-bench's mismatch samples the untrimmed errors spread from -5.8 % to +4.0 % in
-the low range and from -2.2 % to +2.1 % in the high range, inside the trim
-span of -7.9 % to +7.4 %.
+The drawn core itself, in `signoff/core.toml`, passes the kit's DRC and LVS
+against `netlist/core.spice`, its planted layout fault is caught by LVS, and
+its own row core_input_shift reads at most 4.4 mV on the per-finger
+extraction (CI). The core is 565.7 um by 148.3 um (83,897 um2).
+
+In the CI run the channel's search ended at code 16 in both ranges at every
+corner, as it did with the ideal reference sources of the earlier benches,
+since the channel is simulated without mismatch. Across the trim bench's
+mismatch samples the untrimmed errors spread from -4.5 % to +3.0 % in the low
+range and from -3.4 % to +3.7 % in the high range, and 25 trials in 20 of the
+120 runs were decided by a transient of the comparator. The span reaches past both
+ends of that spread at every corner: with IREF_CAL at 0.93 and 1.07 uA the
+search ended on codes 2 to 3 and 29 to 30, inside the span and never at an end
+stop, so the span covers at least -7 % to +7 % of gain error.
 
 ## Testbenches
 
@@ -111,7 +132,8 @@ reference pins saturate below vdd as a chip's own references do.
 | channel_code | the low range's calibration on the whole channel with IREF_CAL placed mid-step above codes 6, 21 and 24, which differ in every bit position |
 | trim_span | the trim bench's search with IREF_CAL at 0.93 and 1.07 uA, near the two ends of the span |
 | settle | 100 nA to 1 uA and 10 to 100 uA steps from 2 pF |
-| recovery | recovery from 200 us of darkness to 50 nA and to 100 uA, and a run-mode range change (printed only) |
+| recovery | recovery from 200 us of darkness to 100 uA, and a run-mode range change (stretch rows only) |
+| recovery_low | recovery from 200 us of darkness to 50 nA, the longest record, in a run of its own (a stretch row only) |
 | loop | loop gain broken at the gate of Mc by Tian's method at 50 nA, 2 uA in both ranges and 100 uA |
 | zero | output at zero input in both ranges, code 16 |
 | iq | supply current at zero input from a 200 us transient, comparator off |
