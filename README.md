@@ -43,14 +43,18 @@ IREF_CAL. It then drives `cal_range` high, and the input current must reach
 50 uA within the next 32 cycles. When both codes are stored, `cal` and `busy`
 fall. A search that ends at code 0 or 31 raises `cal_fault`.
 
+IBIAS and IREF_CAL are sourced into their pins. At the comparator's trip point
+`iref_cal` sits about 0.6 V below vdd, so a cascoded PMOS mirror that supplies
+IREF_CAL stays saturated there. While the output is below IREF_CAL the summing
+node rises only until that mirror leaves saturation, which keeps it below vdd.
+
 The blocks and their ports are listed in [doc/blocks.rst](doc/blocks.rst), and
 the drawn core is described in [doc/layout.rst](doc/layout.rst).
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone that
-preceded the last changes to the channel_code and cmp_level benches (it is
-named "CI" in the tables), unless a row says otherwise. In every bench of
+The figures below come from one run of `.ci/run` on a clean clone (named "CI"
+in the tables), which took 1,625 s on 8 cores. In every bench of
 `signoff/wacrssi.toml` the three core leaves (rgc_input, mirror and
 trim_array) are simulated from their folded Magic extractions and the bias
 cell, comparator and level shifters from their schematics with estimated wire
@@ -70,14 +74,14 @@ and over the listed conditions.
 | settling_low: 100 nA to 1 uA from 2 pF, to 1 % | 10 us | 3.39 us | ff_hot | extracted core, CI, settle bench |
 | settling_high: 10 to 100 uA from 2 pF, to 1 % | 1 us | 0.378 us | ff_hot | extracted core, CI, settle bench |
 | zero_input_output: untrimmed, both ranges | 5 nA | 0.19 nA | tt | extracted core, CI, zero bench |
-| quiescent_current: zero input, comparator off | 100 uA | 7.03 uA | tt | extracted core, CI, iq bench (includes the 3 uA that the bench's IBIAS mirror draws) |
+| quiescent_current: zero input, comparator off, the 1 uA of IBIAS included | 100 uA | 5.03 uA | tt | extracted core, CI, iq bench |
 | loop_phase_margin: 50 nA to 100 uA, both ranges, 0.5 and 2 pF | 45 deg | 63.4 deg | ff_hot, 2 pF | extracted core, CI, loop bench |
 | startup: output within 1 % after a 10 us supply ramp | 50 us | 13.5 us | ss_cold | extracted core, CI, startup bench |
 | logic_bench: search testbench failures (against a comparator model) | 0 | 0 | Icarus | RTL, CI, logic bench |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus | RTL, CI, logic bench |
 | model_gain | 1 % | not built | | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | pending |
-| input_noise (stretch): 1 kHz to 1 MHz at 100 nA, 2 pF | 1 nA | 0.85 nA | tt | extracted core, CI, noise bench (estimate from .noise, with the noise of the bench's reference mirrors) |
+| input_noise (stretch): 1 kHz to 1 MHz at 100 nA, 2 pF | 1 nA | 0.85 nA | tt | extracted core, CI, noise bench (estimate from .noise, the bench's reference mirrors included) |
 | trimmed gain, 0.5 % (stretch), both ranges | 0.5 % | 0.45 % | tt, sample 20 | extracted core, CI, trim bench |
 
 The project's own rows hold the design to cases that the specification's rows
@@ -86,27 +90,27 @@ do not reach.
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
 | sum_peak: comparator's summing node over the whole calibration, percent of vdd | 103 % | 100.3 % | ss_cold | extracted core, CI, channel bench |
-| trim_span_bottom: codes from code 2 with IREF_CAL at 0.93 uA, both ranges | 1 | 1 | every corner | extracted core, CI, trim_span bench |
+| trim_span_bottom: codes from code 2 with IREF_CAL at 0.93 uA, both ranges | 1 | 1 | ss_cold (0 at tt and ff_hot) | extracted core, CI, trim_span bench |
 | trim_span_top: codes from code 30 with IREF_CAL at 1.07 uA, both ranges | 1 | 1 | every corner | extracted core, CI, trim_span bench |
-| channel_code_order: codes from 6, 21 and 24 with IREF_CAL mid-step above each | 0 | FIGURE_CODE | tt | extracted core, channel_code bench, RUN_CODE |
+| channel_code_order: codes from 6, 21 and 24 with IREF_CAL mid-step above each | 0 | 0 | tt | extracted core, CI, channel_code bench |
 | trim_step_spread: trim step's distance from its mean, 50 nA to 2 uA | 10 % | 1.42 % | ss_cold | extracted core, CI, trim_step bench |
-| comparator_high_level: comparator output high, percent of vddd | at least 90 % | 100 % | every corner | extracted core, CI, cmp_level bench (1 ns step) |
-| comparator_peak: comparator output peak, percent of vddd | 110 % | 105.9 % | tt | extracted core, CI, cmp_level bench (1 ns step) |
-| comparator_low_level | 100 mV | 0.00002 mV | ff_hot | extracted core, CI, cmp_level bench (1 ns step) |
+| comparator_high_level: comparator output high, percent of vddd | at least 90 % | 100 % | every corner | extracted core, CI, cmp_level bench |
+| comparator_peak: comparator output peak, percent of vddd | 110 % | 105.9 % | tt | extracted core, CI, cmp_level bench |
+| comparator_low_level | 100 mV | 0.00002 mV | ff_hot | extracted core, CI, cmp_level bench |
 | recovery_dark_50n (stretch): output within 1 % after 200 us of darkness, then 50 nA | 20 us | 36.3 us, missed | ff_hot | extracted core, CI, recovery_low bench |
 | recovery_dark_100u (stretch): the same, then 100 uA in the high range | 20 us | 0.63 us | ff_hot | extracted core, CI, recovery bench |
 | range_change (stretch): run-mode change from the low to the high range at 2 uA | 10 us | 8.65 us | ff_hot | extracted core, CI, recovery bench |
 
 The drawn core itself, in `signoff/core.toml`, passes the kit's DRC and LVS
 against `netlist/core.spice`, its planted layout fault is caught by LVS, and
-its own row core_input_shift reads at most 4.4 mV on the per-finger
-extraction (CI). The core is 565.7 um by 148.3 um (83,897 um2).
+its own row core_input_shift reads at most 4.57 mV (ff_hot) on the
+per-finger extraction (CI). The core is 565.7 um by 148.3 um (83,897 um2).
 
 In the CI run the channel's search ended at code 16 in both ranges at every
 corner, as it did with the ideal reference sources of the earlier benches,
 since the channel is simulated without mismatch. Across the trim bench's
 mismatch samples the untrimmed errors spread from -4.5 % to +3.0 % in the low
-range and from -3.4 % to +3.7 % in the high range, and 25 trials in 20 of the
+range and from -3.4 % to +3.7 % in the high range, and 28 trials in 20 of the
 120 runs were decided by a transient of the comparator. The span reaches past both
 ends of that spread at every corner: with IREF_CAL at 0.93 and 1.07 uA the
 search ended on codes 2 to 3 and 29 to 30, inside the span and never at an end
