@@ -32,6 +32,17 @@ proc leaf_devices {leaf} {
     return $devices
 }
 
+# the edit cell's contents moved so that its lower left corner is the origin
+proc move_to_origin {} {
+    select top cell
+    set bounds [box values]
+    select clear
+    box values {*}$bounds
+    select area
+    move to 0 0
+    select clear
+}
+
 # port names of one subcircuit, continuation lines joined
 proc subckt_ports {path cell} {
     set handle [open $path]
@@ -530,14 +541,7 @@ proc draw_core {} {
         }
     }
 
-    # origin at the lower left
-    select top cell
-    set bounds [box values]
-    select clear
-    box values {*}$bounds
-    select area
-    move to 0 0
-    select clear
+    move_to_origin
 
     save [file join $output core]
     gds write [file join $output core]
@@ -1024,14 +1028,7 @@ proc draw_rgc_input {} {
         }
     }
 
-    # origin at the lower left
-    select top cell
-    set bounds [box values]
-    select clear
-    box values {*}$bounds
-    select area
-    move to 0 0
-    select clear
+    move_to_origin
     set cells [concat rgc_input [cellname list children rgc_input]]
     foreach cell $cells {
         cellname filepath $cell $output
