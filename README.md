@@ -54,7 +54,7 @@ the drawn core is described in [doc/layout.rst](doc/layout.rst).
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone (named "CI"
-in the tables), which took 1,625 s on 8 cores. In every bench of
+in the tables), which took 1,485 s on 8 cores. In every bench of
 `signoff/wacrssi.toml` the three core leaves (rgc_input, mirror and
 trim_array) are simulated from their folded Magic extractions and the bias
 cell, comparator and level shifters from their schematics with estimated wire
