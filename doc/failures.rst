@@ -153,3 +153,46 @@ A transient trial that stopped on its step
 One trim run of 120 stopped in the transient that decided a trial, on a step
 too small just after ``equalize`` fell. Such a trial is now run again with
 the step held to 20 ns, and only a second failure ends the run.
+
+A small compensation capacitor could not be drawn
+-------------------------------------------------
+
+With Cc drawn 2.7 um square, as the planted compensation fault makes it, the
+layout script stopped with no riser track left for the capacitor's plates,
+because both risers were placed under plates that were too small to hold
+them. The fault then crashed the build instead of failing the loop row. A
+capacitor under 8 um wide is now centred on the riser grid and reached at its
+middle and at the left edge of its bottom plate, and the fault is caught by
+loop_phase_margin on the extracted leaf.
+
+Bit-order cases after the longer divider
+----------------------------------------
+
+The channel_code references had been placed from the schematic with 4 um
+divider fingers. With 8 um fingers on the extracted core the step is 5.11 nA,
+and the case for code 6 sat 1.2 nA below the code-6 output, so it ended on
+code 5. Its transient, and later the one for code 21, also stopped on a too
+small step a few microseconds into a trial. The references were placed again
+from the extracted core's outputs at tt, and the deck now carries a 10 Gohm
+shunt on every node and a 50 ns step limit. All three cases then ended on
+their codes.
+
+Slips met while drawing the core
+--------------------------------
+
+DRC and LVS of the leaves and the core found these, each mended in
+``layout/core.tcl`` before the core was signed off:
+
+- Via1 endcap (V1.c1) on 372 divider gate contacts, because the first gate
+  track's via half covered the contact metal. The gate straps are 0.36 um wide.
+- Thick-oxide width (TGO.f) on a lone tap strip, and wide-metal spacing (M1.e)
+  between merged vss dummies and the facing row. The strip was drawn taller
+  and the rails moved.
+- ``ota`` shorted to vss in the input pair, where straps at a third of the
+  finger pitch overlapped on a 2 um finger. Straps are 0.38 um on a 0.6 um
+  pitch, and the script stops on a finger too narrow for them.
+- ``g`` shorted to vss and ``tcopy`` to vdd in the core, where the outer
+  tracks met the leaves' port stubs. The outer tracks moved out to 3.5 um.
+- The tail copies came out 2.03 um wide, since the generator centres each
+  finger on the grid. The script takes one 5 nm step off the lower edge, and
+  the extraction reads 2.025 um.
