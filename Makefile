@@ -9,7 +9,7 @@ LEAVES := rgc_input mirror trim_array
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layout extract picture test cal signoff crossings clean
+.PHONY: all netlists rtl layout extract picture test cal signoff crossings plots tables clean
 .SECONDARY:
 
 all: netlists rtl build/netlist/core_loop.spice layout extract
@@ -77,6 +77,23 @@ CROSSING_CORNERS := ss_cold,ff_low_hot,ss_bcs,ff_wcs
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
 	    --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# the datasheet's plots, drawn in a virtual environment of their own so that nothing lands in the system
+VENV := build/venv
+
+$(VENV)/installed: doc/requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r doc/requirements.txt
+	touch $@
+
+plots: all $(VENV)/installed
+	$(VENV)/bin/python doc/plots.py
+
+# the datasheet's tables from a sign-off run folder, for example make tables RUN=build/signoff/wacrssi NAME=CI
+tables:
+	@test -n "$(RUN)" || { echo "usage: make tables RUN=path/to/build/signoff/wacrssi [NAME=run name]"; exit 1; }
+	$(PYTHON) doc/tables.py $(RUN) $(if $(NAME),--name "$(NAME)")
 
 clean:
 	rm -rf build

@@ -262,9 +262,12 @@ the architecture's own review).
      - Every schematic joined its devices by labels alone, so rgc_input, the
        comparator and the bias cell could not be read as circuits.
      - minor
-     - Not done yet. The schematics are to be redrawn with wires, the
-       netlists unchanged device for device.
-     - listed in ``signoff/pending`` (schematic_drawing)
+     - rgc_input, the comparator, the bias cell and the level shifter are
+       drawn with wires, signal from left to right, vdd at the top and vss at
+       the bottom. Bulk terminals and the comparator's switch gates keep
+       labels. The mirror and the trim array keep their arrays.
+     - the four netlists written by ``make netlists`` before and after the
+       redraw, compared line by line apart from the path comment: equal
    * - 22
      - Magic writes every finger as a device of its own, about 2,200 for the
        core, which makes extracted runs 15 to 20 times slower, and with
