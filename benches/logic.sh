@@ -2,7 +2,7 @@
 set -u
 out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out"
-iverilog -g2012 -o "$out/tb_trim_sar.vvp" rtl/trim_sar.sv tests/logic/tb_trim_sar.sv || exit 1
+iverilog -g2012 -o "$out/tb_trim_sar.vvp" rtl/trim_sar.sv rtl/wacrssi_model.sv tests/logic/tb_trim_sar.sv || exit 1
 vvp -n "$out/tb_trim_sar.vvp" > "$out/logic.log" 2>&1
 cat "$out/logic.log"
 

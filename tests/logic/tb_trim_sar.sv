@@ -46,21 +46,83 @@ module tb_trim_sar;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // comparator model
-  // the decision is taken on the strobe's rising edge and held until the next
-  // one, and unknown while the comparator is unpowered, so a search that
-  // samples before its first strobe carries x into its codes
-  int threshold_low;
-  int threshold_high;
+  // channel model in place of the transistors
+  // the photocurrent follows cal_range while busy, as a user must drive it, and the range pin
+  // afterwards; every case has an instance of its own with that case's untrimmed gains
+  localparam int CASES = 14;
+  localparam int DRAWN = 10;
+  localparam real IREF_CAL = 1.0e-6;
+  localparam real HIGH_INPUT = 50.0e-6;
+  localparam real LSB = 2.0 / 405.0;
 
+  // xorshift draw from a fixed seed, uniform in -1 to 1
+  function automatic real draw(input int index);
+    int unsigned state;
+    state = 32'h1234_5678 ^ (index * 32'h9E37_79B9);
+    for (int i = 0; i < 4; i++) begin
+      state ^= state << 13;
+      state ^= state >> 17;
+      state ^= state << 5;
+    end
+    return real'(state) / 4294967296.0 * 2.0 - 1.0;
+  endfunction
+
+  // untrimmed gain errors: drawn cases inside the span (about -7 % to +8 %), then both end stops
+  function automatic real untrimmed_error(input int index, input bit high);
+    if (index < DRAWN) return 0.005 + 0.065 * draw(2 * index + high);
+    case (index)
+      DRAWN: return high ? -0.10 : 0.10;
+      DRAWN + 1: return high ? 0.10 : -0.10;
+      DRAWN + 2: return high ? 0.10 : 0.10;
+      default: return high ? -0.10 : -0.10;
+    endcase
+  endfunction
+
+  int selected = 0;
+  real photocurrent;
+  real channel_out;
+
+  assign photocurrent = ((busy === 1'b1) ? cal_range : range) ? HIGH_INPUT : 1.0e-6;
+
+  for (genvar k = 0; k < CASES; k++) begin : cases
+    real iout;
+    wacrssi_model #(
+      .GAIN_LOW(1.0 + untrimmed_error(k, 1'b0)),
+      .GAIN_HIGH((1.0 + untrimmed_error(k, 1'b1)) / 50.0),
+      .TIME_STEP(100.0e-9)
+    ) channel (
+      .iin(photocurrent),
+      .range(range_sel),
+      .trim(trim),
+      .cal(cal),
+      .iout(iout)
+    );
+    always @(iout or selected) if (selected == k) channel_out = iout;
+  end
+
+  // the comparator decides on the strobe's rising edge and holds its decision until the next
+  // one, and is unknown while unpowered, so a search that samples before its first strobe
+  // carries x into its codes
   always @(posedge cal) cmp = 1'bx;
 
   always @(posedge strobe) begin
     logic decision;
-    decision = int'(trim) > (range_sel ? threshold_high : threshold_low);
-    if (!cal) decision = 1'bx;
+    decision = channel_out > IREF_CAL;
+    if (!cal || channel_out != channel_out) decision = 1'bx;
     cmp <= #(PERIOD / 10) decision;
   end
+
+  // the model's own equation at the nominal weights: the largest code whose calibration
+  // output is not above IREF_CAL, and the run-mode output that it gives
+  function automatic real calibration_gain(input real error, input int code);
+    return (1.0 + error) * (1.0 + (code - 16) * LSB - LSB / 2.0);
+  endfunction
+
+  function automatic int expected_code(input real error);
+    int code = 0;
+    for (int c = 0; c < 32; c++) if (calibration_gain(error, c) <= 1.0) code = c;
+    return code;
+  endfunction
 
   // checks
   task automatic check(input bit condition, input string message);
@@ -195,32 +257,46 @@ module tb_trim_sar;
           $sformatf("%s: busy, cal or range_sel disagreed on %0d cycles", name, follow_errors));
   endtask
 
-  task automatic calibrate(input int low, input int high);
+  task automatic calibrate(input int index);
     string name;
     bit timed_out;
-    bit fault;
+    int low, high;
+    real error_low, error_high, trimmed;
 
-    name = $sformatf("thresholds %0d/%0d", low, high);
-    threshold_low = low;
-    threshold_high = high;
+    error_low = untrimmed_error(index, 1'b0);
+    error_high = untrimmed_error(index, 1'b1);
+    low = expected_code(error_low);
+    high = expected_code(error_high);
+    name = $sformatf("case %0d (untrimmed %.2f %% low, %.2f %% high)", index, 100 * error_low, 100 * error_high);
+    selected = index;
     clear_log();
     pulse_start();
     wait_done(timed_out);
     check(!timed_out, {name, ": search did not finish"});
 
-    fault = low <= 0 || low >= 31 || high <= 0 || high >= 31;
-    check(code_low === 5'(low), $sformatf("%s: code_low %0d", name, code_low));
-    check(code_high === 5'(high), $sformatf("%s: code_high %0d", name, code_high));
-    check(cal_fault === fault, $sformatf("%s: cal_fault %b", name, cal_fault));
+    check(code_low === 5'(low), $sformatf("%s: code_low %0d, expected %0d", name, code_low, low));
+    check(code_high === 5'(high), $sformatf("%s: code_high %0d, expected %0d", name, code_high, high));
+    check(cal_fault === (low == 0 || low == 31 || high == 0 || high == 31),
+          $sformatf("%s: cal_fault %b", name, cal_fault));
     check_timing(name);
 
+    // run mode: the multiplexer, and the model's output within half a step of the reference
     range = 1'b0;
-    @(negedge clk);
+    repeat (20) @(negedge clk);
     check(trim === code_low && range_sel === 1'b0, {name, ": run mode, low range"});
+    trimmed = channel_out / 1.0e-6 - 1.0;
+    if (low != 0 && low != 31)
+      check(trimmed <= LSB / 2.0 * (1.0 + error_low) + 1e-9 && trimmed >= -LSB / 2.0 * (1.0 + error_low) - 1e-9,
+            $sformatf("%s: trimmed low-range error %.3f %%", name, 100 * trimmed));
     range = 1'b1;
-    @(negedge clk);
+    repeat (20) @(negedge clk);
     check(trim === code_high && range_sel === 1'b1, {name, ": run mode, high range"});
+    trimmed = channel_out / 1.0e-6 - 1.0;
+    if (high != 0 && high != 31)
+      check(trimmed <= LSB / 2.0 * (1.0 + error_high) + 1e-9 && trimmed >= -LSB / 2.0 * (1.0 + error_high) - 1e-9,
+            $sformatf("%s: trimmed high-range error %.3f %%", name, 100 * trimmed));
     range = 1'b0;
+    $display("%s: codes %0d and %0d", name, code_low, code_high);
   endtask
 
   initial begin
@@ -235,31 +311,21 @@ module tb_trim_sar;
     check(trim === 5'd16 && range_sel === 1'b0, "run-mode code after reset");
 
     // searches
-    calibrate(0, 9);
-    calibrate(1, 22);
-    calibrate(15, 16);
-    calibrate(16, 15);
-    calibrate(17, 5);
-    calibrate(30, 12);
-    calibrate(31, 19);
-    calibrate(20, 0);
-    calibrate(8, 31);
-    calibrate(11, 27);
+    for (int index = 0; index < CASES; index++) calibrate(index);
 
     // a second start while busy is ignored
-    threshold_low = 6;
-    threshold_high = 25;
+    selected = 3;
     clear_log();
     pulse_start();
     repeat (20) @(negedge clk);
     pulse_start();
     wait_done(timed_out);
-    check(!timed_out && code_low === 5'd6 && code_high === 5'd25, "restart while busy");
+    check(!timed_out && code_low === 5'(expected_code(untrimmed_error(3, 1'b0)))
+          && code_high === 5'(expected_code(untrimmed_error(3, 1'b1))), "restart while busy");
     check_timing("restart while busy");
 
     // asynchronous reset in mid-search, away from the clock edge
-    threshold_low = 3;
-    threshold_high = 28;
+    selected = 5;
     pulse_start();
     repeat (60) @(negedge clk);
     #(PERIOD / 4) rst_n = 1'b0;
@@ -270,14 +336,14 @@ module tb_trim_sar;
     rst_n = 1'b1;
     repeat (3) @(negedge clk);
     check_reset_values("after reset from a search");
-    calibrate(14, 18);
+    calibrate(7);
 
     if (failed > 0) $display("trim_sar testbench: %0d checks missed", failed);
     $finish;
   end
 
   initial begin
-    #(PERIOD * 6000);
+    #(PERIOD * 12000);
     failed++;
     $fatal(1, "testbench timed out");
   end
