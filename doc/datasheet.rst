@@ -1,0 +1,234 @@
+wacrssi datasheet
+=================
+
+wacrssi is a received-optical-power monitor channel in IHP SG13G2. It reads
+the photocurrent of a receive InGaAs PIN photodiode in current mode, holds the
+diode's anode at a reference voltage and sinks a scaled copy of the current
+from the node of the chip's monitor ADC. A range pin selects a mirror ratio of
+1 (50 nA to 2 uA in) or 1/50 (2 to 100 uA in), so the output always carries
+40 nA to 2 uA. A 5-bit trim of the ratio in each range is found by an on-chip
+successive-approximation search against a reference current, which brings the
+gain error to 1.5 % or better.
+
+The input stage is a regulated cascode whose amplifier is a differential pair
+with a dynamic tail, a fixed floor of about 20 nA plus a tenth of the input
+current, so the loop is fast at 100 uA and the input node still held at 50 nA.
+Every analog device is sg13_hv on a 3.0 to 3.6 V supply. The search logic runs
+on the 1.2 V core supply and reaches the analog switches through level
+shifters.
+
+Block diagram
+-------------
+
+::
+
+     vdd ──┬──────────────────────────────────────────────────────────┐
+          PD (0.5 to 2 pF)                                  bias ◄── ibias (1 uA)
+           │ in                                                │ vcn1, vcn2, floor, clamp, cmp_bias
+           ├──► rgc_input: Mc and OTA ◄── vref
+           │      tail = floor + Iin/10
+           ▼ g
+       mirror: 1 or 50 input units ── output device ── trim_array ── steer ─┬──► out (ADC, 1.3 to 1.7 V)
+                                                                            └──► comparator ◄── iref_cal (1 uA)
+       trim_sar (vddd) ◄── cmp ◄──────────────────────────────────────────────────┘
+       trim[4:0], range_sel, cal, strobe, equalize ──► 9 level shifters ──► core, comparator
+
+The core (rgc_input, mirror and trim_array) is drawn as one common-centroid
+layout. The bias cell, the comparator and the level shifters are schematics,
+and trim_sar is SystemVerilog. The blocks and their ports are described in
+``doc/blocks.rst``.
+
+Pins
+----
+
+The IP's pins are those of the analog top cell ``wacrssi`` and of
+``trim_sar``, less the signals that join the two.
+
+============== ========= ====== ============================== ===================================================
+Pin            Direction Domain Level                          Function
+============== ========= ====== ============================== ===================================================
+vdd            supply    vdd    3.0 to 3.6 V                   analog supply
+vss            supply    both   0 V                            ground
+vddd           supply    vddd   1.08 to 1.32 V                 logic supply, and the low side of the level shifters
+in             input     vdd    held at vref                   photodiode anode, the cathode being at vdd
+vref           input     vdd    1.5 V                          reference for the input node
+ibias          input     vdd    1 uA sourced into the pin      bias reference current
+out            output    vdd    1.3 to 1.7 V, set by the ADC   output current, sunk from the ADC node in run mode
+iref_cal       input     vdd    1 uA sourced into the pin,     calibration reference current
+                                about vdd - 0.6 V at the
+                                comparator's trip point
+clk            input     vddd   CMOS                           search clock, 1 MHz
+rst_n          input     vddd   CMOS                           asynchronous reset, active low
+cal_start      input     vddd   CMOS                           a rising edge starts a calibration
+range          input     vddd   CMOS                           run-mode range, high selects the high range
+busy           output    vddd   CMOS                           a calibration is under way
+cal_fault      output    vddd   CMOS                           a search ended at code 0 or 31
+cal_range      output    vddd   CMOS                           range under calibration, high for the high range
+code_low[4:0]  output    vddd   CMOS                           low-range trim code
+code_high[4:0] output    vddd   CMOS                           high-range trim code
+============== ========= ====== ============================== ===================================================
+
+The search and the analog cell are joined by ``trim[4:0]``, ``range_sel``,
+``cal``, ``strobe`` and ``equalize`` (search to analog) and ``cmp`` (analog to
+search), all at vddd levels.
+
+The reference sources must stay saturated with their pin about 0.6 V below
+vdd, as a cascoded PMOS mirror does. While the output is below IREF_CAL the
+comparator's summing node rises until that source leaves saturation, which
+keeps the node below vdd.
+
+Operating conditions
+--------------------
+
+=================================== ======== ======== ======== ====
+Parameter                           Min      Typ      Max      Unit
+=================================== ======== ======== ======== ====
+Supply, vdd                         3.0      3.3      3.6      V
+Logic supply, vddd                  1.08     1.2      1.32     V
+Temperature                         -40      27       85       C
+Input current, low range            0.05              2        uA
+Input current, high range           2                 100      uA
+Output current                      0.04              2        uA
+ADC node voltage                    1.3      1.5      1.7      V
+Reference voltage, vref                      1.5               V
+Bias reference current, IBIAS                1                 uA
+Calibration reference, IREF_CAL              1                 uA
+Photodiode capacitance              0.5               2        pF
+Search clock                                 1                 MHz
+Input current in calibration, low            1                 uA
+Input current in calibration, high           50                uA
+=================================== ======== ======== ======== ====
+
+vref, IBIAS and IREF_CAL were simulated at their typical values alone. The
+testbenches feed the photodiode as a current source with its junction
+capacitance, some with 50 ohm in series, and load the output with 1 kohm and
+2 or 3 pF to a source at the ADC node voltage.
+
+Electrical characteristics
+--------------------------
+
+The figures below come from one run of ``.ci/run`` on a clean clone, named CI.
+That run simulated the three core leaves from their folded Magic extraction
+and the bias cell, comparator and level shifters from their schematics with
+estimated wire loads, which the Source column calls "extracted core". The
+corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, slow passives)
+and ff_hot (ff, 3.6 V, 85 C, fast passives).
+
+Min and Max are the least and greatest value over the three corners and
+every listed condition and mismatch sample. Typ is taken at tt, as the mean
+over the mismatch samples where a row has them and otherwise as the worst of
+the conditions. A dash marks a row that the specification sets at tt alone.
+Limits are the specification's, and the stretch limits are its goals, which
+gate nothing. Status is the sign-off's verdict on the row in that run.
+
+.. include:: electrical.rst
+
+The model's agreement with the transistors and the search logic's results in
+the stock OpenROAD flow were not measured in that run, because the channel's
+real-number model and the flow bench were not built when it was made. They
+will be filled in from a later run.
+
+The noise figure is an estimate from ``.noise``, since ngspice has no periodic
+noise analysis, and is referred to the input by the channel's gain at 1 kHz.
+Referred by the gain at each frequency, the same runs give 30.7 nA at tt and
+17.1 to 52.7 nA over the corners (``shaped_input_noise_na`` in the noise
+bench's log), because the loop's bandwidth at 100 nA lies below 1 MHz.
+
+Recovery from 200 us of darkness to 50 nA misses its 20 us goal at every
+corner. It gates nothing.
+
+The project rows hold the trim step, the comparator's output levels and the
+summing node in calibration, which the specification's rows do not reach.
+Two further rows of the same run check the search itself. With IREF_CAL at
+0.93 and 1.07 uA the search ended on codes 2 to 3 and 29 to 30 at every
+corner (trim_span bench, CI), and with IREF_CAL placed mid-step above codes 6,
+21 and 24 the whole channel found those codes at tt (channel_code bench,
+CI).
+
+Gain error before and after trim
+--------------------------------
+
+The trim bench runs the search by operating points on each mismatch sample,
+reading the comparator's second stage, so the comparator's offset is in the
+result. It then measures the gain error at the code found and at code 16.
+Mismatch uses fixed seeds. Where a trial's operating point does not converge,
+that trial is decided again by a transient of the comparator as the search
+makes it.
+
+.. include:: trim_statistics.rst
+
+The trim span covers at least -7 % to +7 % of gain error, since the searches
+at IREF_CAL of 0.93 and 1.07 uA end inside it and never at an end stop. The
+whole channel, simulated without mismatch and calibrated by the search, ended
+at code 16 in both ranges at every corner (channel bench, CI).
+
+Calibration
+-----------
+
+Calibration starts on a rising edge of ``cal_start``, which must stay high for
+at least two clock periods because the search samples it on the clock. The
+search raises ``busy`` and ``cal``. ``cal`` powers the comparator, sends the
+trim array's half-LSB element to vdd and steers the output to the comparator's
+summing node. The search drives ``cal_range`` low, and while ``busy`` is high
+the input current must follow ``cal_range``: 1 uA in the low range and 50 uA
+in the high range.
+
+After a 32-cycle wait the search tries bits 4 down to 0. Each trial sets its
+bit, pulses ``equalize``, waits 16 cycles and pulses ``strobe``, and the bit is
+cleared when the output is above IREF_CAL. The search ends on the largest code
+whose output is not above IREF_CAL, and the half-LSB element, which joins the
+output in run mode, turns that into the nearest code. The search then drives
+``cal_range`` high, waits 32 cycles for the input current to reach 50 uA and
+the mirror to settle, and repeats. When both codes are stored, ``cal`` and
+``busy`` fall. A range whose search ends at code 0 or 31 raises
+``cal_fault``, since a comparator that never changes state ends there too.
+
+Each range takes 127 clock cycles by the RTL's state machine, and a whole
+calibration about 260 cycles (0.26 ms at 1 MHz).
+
+In run mode the mirror copies the input at the ratio that ``range`` selects,
+and the trim array applies that range's code. Code 16 gives the nominal ratio
+and a higher code a larger output.
+
+Area
+----
+
+The drawn core is 565.7 um by 148.3 um, 83,897 um2 as the kit's DRC measures
+it in the core's sign-off (CI). Its layout is described in ``doc/layout.rst``.
+The bias cell, the comparator, the level shifters and trim_sar are not drawn,
+so the area of the whole IP is not known yet.
+
+Plots
+-----
+
+The plots are drawn by ``make plots``, which runs each bench at tt with
+``signoff sim`` on the extracted core and the other blocks' schematics, as in
+the electrical characteristics. The figures quoted in the plots come from
+that run and not from CI.
+
+.. figure:: plot_transfer.png
+
+   Output current and its deviation from the best-fit line, in percent of
+   reading, against photocurrent in both ranges. input_dc bench at tt, ADC
+   node at 1.5 V, code 16, extracted core, ``make plots`` run.
+
+.. figure:: plot_steps.png
+
+   Output current after a step from 100 nA to 1 uA (low range) and from 10 to
+   100 uA (high range) with 2 pF of photodiode capacitance. The dotted lines
+   bound 1 % of the final value, and the dashed line marks the settling time.
+   settle bench at tt, code 16, extracted core, ``make plots`` run.
+
+.. figure:: plot_loop.png
+
+   Gain and phase of the input loop, broken at the gate of Mc by Tian's
+   method, at 50 nA in the low range and 100 uA in the high range with 2 pF.
+   The legend gives each phase margin. loop bench at tt, extracted core,
+   ``make plots`` run.
+
+Two plots are not drawn yet. The trim step against code in both ranges
+(``plot_trim_step.png``) comes from the model bench's ``model.json``, and the
+calibration trace, trial code against time in both ranges
+(``plot_calibration.png``), from the trace that ``make cal`` writes. Both
+wait for those runs, and ``make plots`` fails and names the missing file
+until they exist.
