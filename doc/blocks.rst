@@ -182,3 +182,50 @@ code_high[4:0] output    high-range code
 cal_range      output    range under calibration, so that the input current
                          can follow it (1 uA low, 50 uA high)
 ============== ========= ==================================================
+
+The search is taken through the kit's stock OpenROAD flow by ``flow/run.sh``
+(the ``flow`` bench) with the constraints in ``flow/constraint.sdc``: a 1 MHz
+clock, inputs and outputs budgeted against it, and a 5 % derate on the slack
+that is judged at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners.
+
+wacrssi_model
+-------------
+
+``rtl/wacrssi_model.sv`` is the channel's real-number model for Icarus. Its
+output settles on
+
+    iout = G_r * (1 + sum over b of (trim[b] - nominal[b]) * W_r,b - cal * H_r) * iin + I0_r
+
+with one first-order pole of time constant tau_r, where r is the range that
+``range`` selects and nominal is code 16. An unknown control makes the output
+NaN.
+
+============== ========= ==================================================
+Port           Direction Function
+============== ========= ==================================================
+iin            real in   photocurrent, A
+range          input     1 selects the high range
+trim[4:0]      input     trim code
+cal            input     calibration: the half-LSB element goes to vdd
+iout           real out  output current, A
+============== ========= ==================================================
+
+================= ==================================================
+Parameter         Meaning
+================= ==================================================
+GAIN_r            run-mode gain at code 16
+WEIGHT_r_b        relative gain of trim bit b
+HALF_r            relative gain of the half-LSB element
+OFFSET_r          output at zero input, A
+TAU_r             settling time constant, s
+TIME_STEP         integration step, s
+================= ==================================================
+
+The defaults are the divider's nominal fractions. The model bench
+(``benches/model.py``) fits every parameter at the corner that it runs from
+simulations of the whole channel: the gain from a DC sweep of each range that
+leaves out the point it is compared at, the bit weights and the half-LSB
+element from outputs at codes that set one bit, the offset at zero input, and
+tau from a step in each range. It prints the parameters it fitted and the
+model's gain error against the transistors at 1 uA in the low range.

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // gains in A/A, weights and half elements relative to the range's gain at code 16,
-// offsets in A, times in s; the defaults are the divider's nominal fractions
+// offsets in A, times in s. The defaults are the divider's nominal fractions and the
+// time constants that the model bench fitted at tt on the extracted core.
 module wacrssi_model #(
     parameter real GAIN_LOW = 1.0,
     parameter real GAIN_HIGH = 0.02,
@@ -19,8 +20,8 @@ module wacrssi_model #(
     parameter real HALF_HIGH = 1.0 / 405.0,
     parameter real OFFSET_LOW = 0.0,
     parameter real OFFSET_HIGH = 0.0,
-    parameter real TAU_LOW = 0.65e-6,
-    parameter real TAU_HIGH = 75.0e-9,
+    parameter real TAU_LOW = 0.66e-6,
+    parameter real TAU_HIGH = 77.0e-9,
     parameter real TIME_STEP = 1.0e-9
 ) (
     input  real        iin,
