@@ -64,8 +64,9 @@ test: all
 	grep -q '^failures = 0$$' build/logic/logic.log
 	grep -q '^unknown_outputs = 0$$' build/logic/logic.log
 
+# the whole channel calibrated by its own search at three corners, then the model swept with the codes found
 cal: all
-	signoff sim signoff/wacrssi.toml channel --corner tt
+	$(PYTHON) cal/calibrate.py
 
 signoff: all
 	signoff run signoff/wacrssi.toml

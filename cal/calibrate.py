@@ -1,0 +1,250 @@
+import argparse
+import math
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from measure import gain_error_pct, nonlinearity_pct, read_log_values, worst  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+MODEL = os.path.join(ROOT, "rtl", "wacrssi_model.sv")
+SWEEP = os.path.join(ROOT, "cal", "model_sweep.sv")
+RANGES = {"low": (0, 50e-9, 2e-6, 1.0), "high": (1, 2e-6, 100e-6, 1 / 50)}
+SWEEP_POINTS = 25
+GAIN_LIMIT = 1.5
+NONLINEARITY_LIMIT = 1.0
+SETTLED_TAUS = 40
+TRIM_BITS = ("v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)")
+
+
+def channel_result(path):
+    """Codes, fault and trimmed gain errors that the channel bench printed."""
+    values = read_log_values(path, ["busy_end", "vddd_level", "code_low", "code_high", "cal_fault", "iout_low", "iout_high"])
+    for name in ("code_low", "code_high"):
+        code = values[name]
+        if abs(code - round(code)) > 1e-6 or not 0 <= round(code) <= 31:
+            raise ValueError(f"{path}: {name} = {code} is not a code of 0 to 31")
+        values[name] = int(round(code))
+    if values["cal_fault"] not in (0.0, 1.0):
+        raise ValueError(f"{path}: cal_fault = {values['cal_fault']} is neither 0 nor 1")
+    values["finished"] = values["busy_end"] < values["vddd_level"] / 2
+    values["gain_error_low_pct"] = gain_error_pct(-values["iout_low"], 1e-6, 1.0)
+    values["gain_error_high_pct"] = gain_error_pct(-values["iout_high"], 50e-6, 1 / 50)
+    values["converged"] = values["finished"] and values["cal_fault"] == 0 and all(
+        0 < values[name] < 31 for name in ("code_low", "code_high"))
+    return values
+
+
+def code_trace(path):
+    """Rows of (time, range, code) where the search's trial code or range changes, from the channel's trace."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    wanted = ["time", "v(calrange)", *TRIM_BITS]
+    if names != wanted:
+        raise ValueError(f"{path}: columns {names}, expected {wanted}")
+    if not rows:
+        raise ValueError(f"{path} holds no data")
+    trace = []
+    for number, words in enumerate(rows, 2):
+        if len(words) != len(wanted):
+            raise ValueError(f"{path}:{number}: {len(words)} columns, expected {len(wanted)}")
+        try:
+            time, calrange, *bits = (float(word) for word in words)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {' '.join(words)!r}") from None
+        if not all(math.isfinite(value) for value in (time, calrange, *bits)):
+            raise ValueError(f"{path}:{number}: a value that is not finite")
+        # the pins swing between vss and vddd; the level is half of the highest level seen
+        trace.append((time, calrange, bits))
+    level = max(max(bits) for _, _, bits in trace) / 2
+    if level <= 0:
+        raise ValueError(f"{path}: the trim pins never rise")
+    changes = []
+    for time, calrange, bits in trace:
+        code = sum(16 >> index for index, value in enumerate(bits) if value > level)
+        row = (time, int(calrange > level), code)
+        if not changes or row[1:] != changes[-1][1:]:
+            changes.append(row)
+    return changes
+
+
+def sweep_points(name):
+    high, start, stop, _ = RANGES[name]
+    return [(high, start * (stop / start) ** (index / (SWEEP_POINTS - 1))) for index in range(SWEEP_POINTS)]
+
+
+def read_sweep(text):
+    """Points printed by the model sweep: range, input current and output current."""
+    if "sweep done" not in text:
+        raise ValueError("the model sweep did not finish")
+    points = []
+    for line in text.splitlines():
+        if not line.startswith("point "):
+            continue
+        words = line.split()
+        if len(words) != 4:
+            raise ValueError(f"unparsed sweep line {line!r}")
+        try:
+            high, current, output = int(words[1]), float(words[2]), float(words[3])
+        except ValueError:
+            raise ValueError(f"unparsed sweep line {line!r}") from None
+        if high not in (0, 1) or not math.isfinite(output) or current <= 0:
+            raise ValueError(f"sweep line out of range {line!r}")
+        points.append((high, current, output))
+    if not points:
+        raise ValueError("the model sweep printed no point")
+    return points
+
+
+def sweep_figures(points):
+    """Worst gain error and nonlinearity of each range over the sweep, in percent."""
+    figures = {}
+    for name, (high, _, _, ratio) in RANGES.items():
+        inputs = [current for flag, current, _ in points if flag == high]
+        outputs = [output for flag, _, output in points if flag == high]
+        if len(inputs) < 3:
+            raise ValueError(f"the sweep holds {len(inputs)} points of the {name} range")
+        errors = [gain_error_pct(output, current, ratio) for current, output in zip(inputs, outputs)]
+        figures[name] = {"gain_error_pct": worst(errors), "nonlinearity_pct": nonlinearity_pct(inputs, outputs)}
+    return figures
+
+
+def run_sweep(folder, parameters, codes, tau):
+    os.makedirs(folder, exist_ok=True)
+    points = os.path.join(folder, "points.txt")
+    with open(points, "w") as handle:
+        for name in RANGES:
+            for high, current in sweep_points(name):
+                handle.write(f"{high} {current:.9e}\n")
+    compiled = os.path.join(folder, "model_sweep.vvp")
+    include = os.path.dirname(parameters)
+    subprocess.run(["iverilog", "-g2012", "-I", include, "-o", compiled, MODEL, SWEEP], check=True)
+    done = subprocess.run(["vvp", "-n", compiled, f"+code_low={codes[0]}", f"+code_high={codes[1]}",
+                           f"+points={points}", f"+settle_ns={1e9 * SETTLED_TAUS * tau:.1f}"],
+                          capture_output=True, text=True)
+    with open(os.path.join(folder, "model_sweep.log"), "w") as handle:
+        handle.write(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"the model sweep stopped with exit code {done.returncode}")
+    return read_sweep(done.stdout)
+
+
+def model_tau(parameters):
+    """The slower pole of the fitted parameters, read from the include that the model bench wrote."""
+    with open(parameters) as handle:
+        text = handle.read()
+    taus = []
+    for name in ("TAU_LOW", "TAU_HIGH"):
+        marker = f".{name}("
+        start = text.find(marker)
+        if start < 0:
+            raise ValueError(f"{parameters} sets no {name}")
+        value = float(text[start + len(marker):text.index(")", start)])
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{parameters}: {name} = {value}")
+        taus.append(value)
+    return max(taus)
+
+
+def report(results, command):
+    lines = [
+        f".. generated by ``{command}`` (cal/calibrate.py), rewritten on every run",
+        "",
+        "Calibration record",
+        "==================",
+        "",
+        "``make cal`` runs the channel bench, the whole channel with trim_sar co-simulated in",
+        "Icarus through d_cosim, and the model bench at each corner below. The channel's core",
+        "leaves are their folded extractions and the other blocks their schematics, without",
+        "mismatch. The codes that the search found are then applied to the real-number model,",
+        "with the parameters that the model bench fitted at the same corner, and the model is",
+        f"swept over {SWEEP_POINTS} currents on a log scale in each range (50 nA to 2 uA and 2 to",
+        "100 uA), each held for 40 time constants. The gain error is in percent of the ideal",
+        "ratio (1 and 1/50), the nonlinearity the largest deviation from the best-fit line in",
+        "percent of reading. The limits are the specification's 1.5 % and 1 %.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - Converged",
+        "     - Codes (low, high)",
+        "     - Channel at 1 uA and 50 uA (%)",
+        "     - Model sweep, worst gain error (%)",
+        "     - Model sweep, nonlinearity (%)",
+        "     - Verdict",
+    ]
+    misses = []
+    for corner, result in results.items():
+        if "error" in result:
+            lines += [f"   * - {corner}", "     - not run", "     -", "     -", "     -", "     -", f"     - {result['error']}"]
+            misses.append(corner)
+            continue
+        channel, sweep = result["channel"], result["sweep"]
+        met = channel["converged"] and all(
+            abs(sweep[name]["gain_error_pct"]) <= GAIN_LIMIT and sweep[name]["nonlinearity_pct"] <= NONLINEARITY_LIMIT
+            for name in RANGES)
+        if not met:
+            misses.append(corner)
+        lines += [
+            f"   * - {corner}",
+            f"     - {'yes' if channel['converged'] else 'no'}",
+            f"     - {channel['code_low']}, {channel['code_high']}",
+            f"     - {channel['gain_error_low_pct']:+.3f}, {channel['gain_error_high_pct']:+.3f}",
+            f"     - {sweep['low']['gain_error_pct']:+.3f}, {sweep['high']['gain_error_pct']:+.3f}",
+            f"     - {sweep['low']['nonlinearity_pct']:.3f}, {sweep['high']['nonlinearity_pct']:.3f}",
+            f"     - {'met' if met else 'missed'}",
+        ]
+    lines += ["", "Missed at: " + ", ".join(misses) + "." if misses else "Every corner converged and met both limits.", ""]
+    return "\n".join(lines), misses
+
+
+def main():
+    parser = argparse.ArgumentParser(description="whole-channel calibration at three corners, then a model sweep")
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "cal"))
+    parser.add_argument("--record", default=os.path.join(ROOT, "doc", "calibration.rst"))
+    parser.add_argument("--jobs", default="6")
+    options = parser.parse_args()
+
+    sim = os.path.join(options.out, "sim")
+    command = ["signoff", "sim", "signoff/wacrssi.toml", "channel", "model", "--corner", ",".join(CORNERS),
+               "--out", sim, "-j", options.jobs]
+    os.makedirs(options.out, exist_ok=True)
+    with open(os.path.join(options.out, "sim.log"), "w") as log:
+        subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+
+    results = {}
+    for corner in CORNERS:
+        try:
+            channel_dir = os.path.join(sim, "spec", "channel", corner)
+            model_dir = os.path.join(sim, "spec", "model", corner)
+            channel = channel_result(os.path.join(channel_dir, "run.log"))
+            trace = code_trace(os.path.join(channel_dir, "channel_trace.txt"))
+            os.makedirs(os.path.join(options.out, corner), exist_ok=True)
+            with open(os.path.join(options.out, corner, "trace.txt"), "w") as handle:
+                handle.write("time_s range code\n")
+                for time, high, code in trace:
+                    handle.write(f"{time:.9e} {high} {code}\n")
+            parameters = os.path.join(model_dir, "model_parameters.svh")
+            points = run_sweep(os.path.join(options.out, corner), parameters,
+                               (channel["code_low"], channel["code_high"]), model_tau(parameters))
+            results[corner] = {"channel": channel, "sweep": sweep_figures(points)}
+        except (OSError, ValueError, RuntimeError, subprocess.CalledProcessError) as error:
+            results[corner] = {"error": str(error)}
+        print(corner, results[corner])
+
+    text, misses = report(results, "make cal")
+    with open(options.record, "w") as handle:
+        handle.write(text)
+    print(text)
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
