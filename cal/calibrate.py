@@ -6,7 +6,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from measure import gain_error_pct, nonlinearity_pct, read_log_values, worst  # noqa: E402
+from measure import gain_error_pct, read_log_values, worst  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 MODEL = os.path.join(ROOT, "rtl", "wacrssi_model.sv")
@@ -14,8 +14,8 @@ SWEEP = os.path.join(ROOT, "cal", "model_sweep.sv")
 RANGES = {"low": (0, 50e-9, 2e-6, 1.0), "high": (1, 2e-6, 100e-6, 1 / 50)}
 SWEEP_POINTS = 25
 GAIN_LIMIT = 1.5
-NONLINEARITY_LIMIT = 1.0
 SETTLED_TAUS = 40
+GLITCH_S = 100e-9
 TRIM_BITS = ("v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)")
 
 
@@ -71,7 +71,15 @@ def code_trace(path):
         row = (time, int(calrange > level), code)
         if not changes or row[1:] != changes[-1][1:]:
             changes.append(row)
-    return changes
+
+    # pins that move on one clock edge cross the level a few nanoseconds apart, so a code held
+    # for less than a tenth of a clock period is the edge and not a trial
+    steady = []
+    for index, row in enumerate(changes):
+        following = changes[index + 1][0] if index + 1 < len(changes) else math.inf
+        if following - row[0] >= GLITCH_S and (not steady or row[1:] != steady[-1][1:]):
+            steady.append(row)
+    return steady
 
 
 def sweep_points(name):
@@ -103,7 +111,7 @@ def read_sweep(text):
 
 
 def sweep_figures(points):
-    """Worst gain error and nonlinearity of each range over the sweep, in percent."""
+    """Worst gain error of each range over the sweep, in percent."""
     figures = {}
     for name, (high, _, _, ratio) in RANGES.items():
         inputs = [current for flag, current, _ in points if flag == high]
@@ -111,7 +119,7 @@ def sweep_figures(points):
         if len(inputs) < 3:
             raise ValueError(f"the sweep holds {len(inputs)} points of the {name} range")
         errors = [gain_error_pct(output, current, ratio) for current, output in zip(inputs, outputs)]
-        figures[name] = {"gain_error_pct": worst(errors), "nonlinearity_pct": nonlinearity_pct(inputs, outputs)}
+        figures[name] = {"gain_error_pct": worst(errors)}
     return figures
 
 
@@ -166,8 +174,10 @@ def report(results, command):
         "with the parameters that the model bench fitted at the same corner, and the model is",
         f"swept over {SWEEP_POINTS} currents on a log scale in each range (50 nA to 2 uA and 2 to",
         "100 uA), each held for 40 time constants. The gain error is in percent of the ideal",
-        "ratio (1 and 1/50), the nonlinearity the largest deviation from the best-fit line in",
-        "percent of reading. The limits are the specification's 1.5 % and 1 %.",
+        "ratio (1 and 1/50), held to the specification's 1.5 %. The model is a straight line",
+        "through its offset, so the sweep says nothing of nonlinearity. That row is judged on the",
+        "transistors by the input_dc bench. The channel runs without mismatch, so its codes",
+        "show the search converging rather than a spread of codes (the trim bench covers that).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -177,19 +187,17 @@ def report(results, command):
         "     - Codes (low, high)",
         "     - Channel at 1 uA and 50 uA (%)",
         "     - Model sweep, worst gain error (%)",
-        "     - Model sweep, nonlinearity (%)",
         "     - Verdict",
     ]
     misses = []
     for corner, result in results.items():
         if "error" in result:
-            lines += [f"   * - {corner}", "     - not run", "     -", "     -", "     -", "     -", f"     - {result['error']}"]
+            lines += [f"   * - {corner}", "     - not run", "     -", "     -", "     -", f"     - {result['error']}"]
             misses.append(corner)
             continue
         channel, sweep = result["channel"], result["sweep"]
         met = channel["converged"] and all(
-            abs(sweep[name]["gain_error_pct"]) <= GAIN_LIMIT and sweep[name]["nonlinearity_pct"] <= NONLINEARITY_LIMIT
-            for name in RANGES)
+            abs(sweep[name]["gain_error_pct"]) <= GAIN_LIMIT for name in RANGES)
         if not met:
             misses.append(corner)
         lines += [
@@ -198,10 +206,9 @@ def report(results, command):
             f"     - {channel['code_low']}, {channel['code_high']}",
             f"     - {channel['gain_error_low_pct']:+.3f}, {channel['gain_error_high_pct']:+.3f}",
             f"     - {sweep['low']['gain_error_pct']:+.3f}, {sweep['high']['gain_error_pct']:+.3f}",
-            f"     - {sweep['low']['nonlinearity_pct']:.3f}, {sweep['high']['nonlinearity_pct']:.3f}",
             f"     - {'met' if met else 'missed'}",
         ]
-    lines += ["", "Missed at: " + ", ".join(misses) + "." if misses else "Every corner converged and met both limits.", ""]
+    lines += ["", "Missed at: " + ", ".join(misses) + "." if misses else "Every corner converged and met the limit.", ""]
     return "\n".join(lines), misses
 
 
@@ -210,14 +217,16 @@ def main():
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "cal"))
     parser.add_argument("--record", default=os.path.join(ROOT, "doc", "calibration.rst"))
     parser.add_argument("--jobs", default="6")
+    parser.add_argument("--reuse", action="store_true", help="read the last run's folder instead of simulating again")
     options = parser.parse_args()
 
     sim = os.path.join(options.out, "sim")
     command = ["signoff", "sim", "signoff/wacrssi.toml", "channel", "model", "--corner", ",".join(CORNERS),
                "--out", sim, "-j", options.jobs]
     os.makedirs(options.out, exist_ok=True)
-    with open(os.path.join(options.out, "sim.log"), "w") as log:
-        subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if not options.reuse:
+        with open(os.path.join(options.out, "sim.log"), "w") as log:
+            subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
 
     results = {}
     for corner in CORNERS:

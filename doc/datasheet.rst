@@ -226,9 +226,14 @@ that run and not from CI.
    The legend gives each phase margin. loop bench at tt, extracted core,
    ``make plots`` run.
 
-Two plots are not drawn yet. The trim step against code in both ranges
-(``plot_trim_step.png``) comes from the model bench's ``model.json``, and the
-calibration trace, trial code against time in both ranges
-(``plot_calibration.png``), from the trace that ``make cal`` writes. Both
-wait for those runs, and ``make plots`` fails and names the missing file
-until they exist.
+.. figure:: plot_trim_step.png
+
+   Trim step between adjacent codes against code in both ranges, from the
+   model's fitted bit weights. model bench at tt, parameters fitted to the
+   extracted core, ``make plots`` run.
+
+.. figure:: plot_calibration.png
+
+   Trial code against time over a whole calibration, low range then high
+   range. channel bench at tt through ``make cal``, extracted core with
+   trim_sar co-simulated in Icarus.

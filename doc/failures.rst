@@ -196,3 +196,63 @@ DRC and LVS of the leaves and the core found these, each mended in
 - The tail copies came out 2.03 um wide, since the generator centres each
   finger on the grid. The script takes one 5 nm step off the lower edge, and
   the extraction reads 2.025 um.
+
+A least-squares slope missed the model's gain on mismatch samples
+----------------------------------------------------------------
+
+The model bench first took the gain as the plain least-squares slope of each
+range's DC sweep. On eight mismatch samples at tt (a trial, not a row) the
+model then missed the transistors at 1 uA by up to 0.9965 %, because the
+line's intercept was -7 nA where the channel's own output at zero input is a
+fraction of a nanoampere. The line is now fitted through the zero-input
+output, with its residuals in percent of reading, and the worst of those
+samples reads 0.30 %.
+
+Mismatch moves the trim step
+----------------------------
+
+On the same eight samples the largest distance of a one-code step from the
+mean step (trim_dnl) read 0.09 to 0.29 LSB, where the drawn finger counts
+alone give under 0.08 LSB at every corner. The row trim_dnl therefore runs
+without mismatch, where a group one finger short (0.54 LSB) stands well
+clear of the design. The trimmed gain error over mismatch is held by the trim
+bench, which includes these steps.
+
+Operating points away from code 16
+-----------------------------------
+
+Operating points of the whole channel at other codes, in calibration, and at
+the start of a sweep each failed to converge once in the model bench's
+trials. A 1 Tohm shunt on every node, set after the zero-input points, brings
+them in and moves the outputs by about 2e-5 of their value. The summing node
+is held at vout in calibration by a source that a resistor switches out in
+run mode.
+
+The search's testbench at a 10 ns model step
+--------------------------------------------
+
+The search's testbench runs one instance of the model for each of its 14
+cases. With the model stepped every 10 ns it took 56 s. The time constants
+are 0.66 us and 77 ns and every decision waits 16 us, so the testbench steps
+the model every 100 ns, which is exact for a held input, and takes 6 s.
+
+The calibration sweep printed a nonlinearity of zero
+----------------------------------------------------
+
+The first record of ``make cal`` listed the model sweep's deviation from the
+best-fit line, which is zero by construction, since the model is a straight
+line through its offset. The column was dropped, and the record names the
+input_dc bench, on the transistors, for that row.
+
+Traps of the tools
+------------------
+
+- Icarus 13 keeps the first result of ``$isunknown`` on a concatenation. The
+  model tests its controls with a reduction XOR.
+- When routing is clean, the stock flow's route DRC and antenna reports are
+  empty files, which cannot be told from a cut-off report. ``flow/reports.py``
+  checks them against the router's last count in its log.
+- The flow's KLayout deck also holds the chip-level density and coverage
+  rules (15 items on this block), which a block without the chip's fill
+  cannot meet. ``flow/reports.py`` leaves those rules out by name and counts
+  every other one.

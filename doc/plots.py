@@ -236,10 +236,19 @@ def draw_trim_steps(steps, path):
 def draw_calibration(points, path):
     plt = pyplot()
     figure, axis = plt.subplots(figsize=SIZE_INCHES)
-    for range_bit, name in enumerate(RANGES):
-        segment = [(1e6 * time, code) for time, bit, code in points if bit == range_bit]
-        axis.step([time for time, _ in segment], [code for _, code in segment], where="post", color=COLOURS[name],
-                  label=f"{name} range")
+    names = list(RANGES)
+    labelled = set()
+
+    # one step line, each level drawn in the colour of the range that it belongs to
+    end = 1e6 * points[-1][0] * 1.02
+    for index, (time, bit, code) in enumerate(points):
+        name = names[bit]
+        stop = 1e6 * points[index + 1][0] if index + 1 < len(points) else end
+        label = None if name in labelled else f"{name} range"
+        labelled.add(name)
+        axis.plot([1e6 * time, stop], [code, code], color=COLOURS[name], label=label)
+        if index + 1 < len(points):
+            axis.plot([stop, stop], [code, points[index + 1][2]], color=COLOURS[names[points[index + 1][1]]])
     axis.set_xlabel("time (us)")
     axis.set_ylabel("trial code")
     axis.set_yticks(range(0, 33, 4))

@@ -47,6 +47,9 @@ class CodeTrace(unittest.TestCase):
         self.assertEqual(cal.code_trace(case("trace.txt")), [
             (0.0, 0, 0), (1e-6, 0, 16), (3e-6, 0, 8), (4e-6, 0, 13), (5e-6, 1, 13), (6e-6, 1, 17)])
 
+    def test_edge_between_two_codes_is_dropped(self):
+        self.assertEqual(cal.code_trace(case("trace_glitch.txt")), [(0.0, 0, 24), (1.000004e-6, 0, 20)])
+
     def test_swapped_columns_fail(self):
         with self.assertRaises(ValueError):
             cal.code_trace(case("trace_swapped.txt"))
@@ -69,7 +72,6 @@ class Sweep(unittest.TestCase):
         figures = cal.sweep_figures(self.read("sweep_good.txt"))
         self.assertAlmostEqual(figures["low"]["gain_error_pct"], 1.0, places=6)
         self.assertAlmostEqual(figures["high"]["gain_error_pct"], -2.5, places=6)
-        self.assertAlmostEqual(figures["low"]["nonlinearity_pct"], 0.0, places=6)
 
     def test_worst_error_in_either_order(self):
         points = [(0, 1e-7, 1.02e-7), (0, 1e-6, 0.97e-6), (0, 2e-6, 2.0e-6),
@@ -78,11 +80,6 @@ class Sweep(unittest.TestCase):
         backward = cal.sweep_figures(list(reversed(points)))["low"]["gain_error_pct"]
         self.assertAlmostEqual(forward, -3.0, places=6)
         self.assertAlmostEqual(backward, -3.0, places=6)
-
-    def test_bent_line_shows_nonlinearity(self):
-        points = [(0, 1e-7, 1e-7), (0, 1e-6, 1.1e-6), (0, 2e-6, 2e-6),
-                  (1, 2e-6, 4e-8), (1, 1e-5, 2e-7), (1, 1e-4, 2e-6)]
-        self.assertGreater(cal.sweep_figures(points)["low"]["nonlinearity_pct"], 3)
 
     def test_unfinished_sweep_fails(self):
         with self.assertRaises(ValueError):
