@@ -227,54 +227,54 @@ C {iopin.sym} 3760 40 0 0 {name=p5 lab=vcn2}
 C {iopin.sym} 3760 60 0 0 {name=p6 lab=floor}
 C {iopin.sym} 3760 80 0 0 {name=p7 lab=clamp}
 C {iopin.sym} 3760 0 0 0 {name=p8 lab=cmp_bias}
-T {ibias sees two stacked diodes, so the nmos mirrors start from the bench current alone} -200 -180 0 0 0.25 0.25 {} -150 -570 0 0 0.25 0.25 {}
-T {pmos cascodes sit at vcp, so the floor output works up to 0.2 V below vdd} -200 -150 0 0 0.25 0.25 {} -150 -540 0 0 0.25 0.25 {}
+T {ibias sees two stacked diodes, so the nmos mirrors start from the bench current alone} -150 -570 0 0 0.25 0.25 {}
+T {pmos cascodes sit at vcp, so the floor output works up to 0.2 V below vdd} -150 -540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 300 0 0 {name=MN1 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {reference diode, 32 um2} 240 40 0 0 0.2 0.2 {} 170 330 0 0 0.2 0.2 {}
+T {reference diode, 32 um2} 170 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 150 0 0 {name=MN2 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {reference cascode diode} 660 40 0 0 0.2 0.2 {} 170 180 0 0 0.2 0.2 {}
+T {reference cascode diode} 170 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 300 0 0 {name=MN3 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1 uA to the pmos reference} 1080 40 0 0 0.2 0.2 {} 590 330 0 0 0.2 0.2 {}
+T {1 uA to the pmos reference} 590 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 150 0 0 {name=MN4 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 300 0 0 {name=MN5 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1 uA for vcp} 1920 40 0 0 0.2 0.2 {} 1010 330 0 0 0.2 0.2 {}
+T {1 uA for vcp} 1010 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 150 0 0 {name=MN6 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 300 0 0 {name=MN7 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1 uA comparator bias} 240 240 0 0 0.2 0.2 {} 1430 330 0 0 0.2 0.2 {}
+T {1 uA comparator bias} 1430 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 150 0 0 {name=MN8 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -300 0 0 {name=MP1 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {pmos reference, W/L 5} 1080 240 0 0 0.2 0.2 {} 590 -270 0 0 0.2 0.2 {}
+T {pmos reference, W/L 5} 590 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -150 0 0 {name=MP2 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {wide-swing cascode, gate at vcp} 1500 240 0 0 0.2 0.2 {} 590 -120 0 0 0.2 0.2 {}
+T {wide-swing cascode, gate at vcp} 590 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 -300 0 0 {name=MP3 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {sets the pmos mirror Vsd near 0.3 V} 1920 240 0 0 0.2 0.2 {} 1010 -270 0 0 0.2 0.2 {}
+T {sets the pmos mirror Vsd near 0.3 V} 1010 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 -150 0 0 {name=MP4 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {replica of the pmos cascodes} 2340 240 0 0 0.2 0.2 {} 1010 -120 0 0 0.2 0.2 {}
+T {replica of the pmos cascodes} 1010 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1780 -300 0 0 {name=MP5 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {1 uA into the vcn1 stack} 240 440 0 0 0.2 0.2 {} 1850 -270 0 0 0.2 0.2 {}
+T {1 uA into the vcn1 stack} 1850 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1780 -150 0 0 {name=MP6 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -300 0 0 {name=MP7 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {1 uA into the vcn2 stack} 1080 440 0 0 0.2 0.2 {} 2270 -270 0 0 0.2 0.2 {}
+T {1 uA into the vcn2 stack} 2270 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -150 0 0 {name=MP8 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2620 -300 0 0 {name=MP9 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {floor, 1/50 of the reference} 1920 440 0 0 0.2 0.2 {} 2690 -270 0 0 0.2 0.2 {}
+T {floor, 1/50 of the reference} 2690 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2620 -150 0 0 {name=MP10 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {floor cascode at the replica density} 2340 440 0 0 0.2 0.2 {} 2690 -120 0 0 0.2 0.2 {}
+T {floor cascode at the replica density} 2690 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3040 -300 0 0 {name=MP11 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {a few nA, 1/200 of the reference} 240 640 0 0 0.2 0.2 {} 3110 -270 0 0 0.2 0.2 {}
+T {a few nA, 1/200 of the reference} 3110 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3040 -150 0 0 {name=MP12 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1780 150 0 0 {name=MN9 l=10u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cascode diode, vcn1 near 1.1 V} 1080 640 0 0 0.2 0.2 {} 1850 180 0 0 0.2 0.2 {}
+T {cascode diode, vcn1 near 1.1 V} 1850 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1780 300 0 0 {name=MN10 l=30u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {source near 0.24 V keeps the units saturated and their cascodes out of triode} 1500 640 0 0 0.2 0.2 {} 1850 330 0 0 0.2 0.2 {}
+T {source near 0.24 V keeps the units saturated and their cascodes out of triode} 1850 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 150 0 0 {name=MN11 l=10u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {steering cascode diode, vcn2 near 1.55 V} 1920 640 0 0 0.2 0.2 {} 2270 180 0 0 0.2 0.2 {}
+T {steering cascode diode, vcn2 near 1.55 V} 2270 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 300 0 0 {name=MN12 l=30u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {source near 0.55 V leaves 0.3 V of headroom to OUT at 1.3 V} 2340 640 0 0 0.2 0.2 {} 2270 330 0 0 0.2 0.2 {}
+T {source near 0.55 V leaves 0.3 V of headroom to OUT at 1.3 V} 2270 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3040 300 0 0 {name=MN13 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {clamp mirror diode} 240 840 0 0 0.2 0.2 {} 3110 330 0 0 0.2 0.2 {}
+T {clamp mirror diode} 3110 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3460 300 0 0 {name=MN14 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {no cascode, the clamp node sits as low as 0.3 V} 660 840 0 0 0.2 0.2 {} 3530 330 0 0 0.2 0.2 {}
+T {no cascode, the clamp node sits as low as 0.3 V} 3530 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 140 150 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 560 -150 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 560 150 0 1 {name=l3 lab=vss}

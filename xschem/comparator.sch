@@ -416,35 +416,35 @@ C {iopin.sym} -150 380 0 1 {name=p11 lab=strobe_h}
 C {iopin.sym} -150 410 0 1 {name=p12 lab=strobe_b}
 C {iopin.sym} 4400 0 0 0 {name=p13 lab=cmp}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MS1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {bias current only while cal_h is high} 240 40 0 0 0.2 0.2 {} 150 145 0 0 0.2 0.2 {}
+T {bias current only while cal_h is high} 150 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=MP1 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {bias diode, 1 uA from cmp_bias} 660 40 0 0 0.2 0.2 {} 150 -255 0 0 0.2 0.2 {}
+T {bias diode, 1 uA from cmp_bias} 150 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -300 0 0 {name=MS2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 -300 0 0 {name=MP2 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 350 0 0 {name=MN1 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {nmos bias diode} 1920 40 0 0 0.2 0.2 {} 470 395 0 0 0.2 0.2 {}
+T {nmos bias diode} 470 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 540 350 0 0 {name=MS3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=MP3 l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {long and narrow, so iref sits about 0.6 V below vdd and a cascoded source feeding it stays saturated} 2760 40 0 0 0.2 0.2 {} 750 -255 0 0 0.2 0.2 {}
+T {long and narrow, so iref sits about 0.6 V below vdd and a cascoded source feeding it stays saturated} 750 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 350 0 0 {name=MN2 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -300 0 0 {name=MS4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=MP4 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {iref cascode, makes sum a high-impedance node} 660 240 0 0 0.2 0.2 {} 1050 -55 0 0 0.2 0.2 {}
+T {iref cascode, makes sum a high-impedance node} 1050 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -300 0 0 {name=MS5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {short, so the charge it lets go as cal_h rises lifts sum by tens of millivolts at most} 1080 240 0 0 0.2 0.2 {} 1290 -255 0 0 0.2 0.2 {}
+T {short, so the charge it lets go as cal_h rises lifts sum by tens of millivolts at most} 1290 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 350 0 0 {name=MS6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {takes iref while cal_h is low, short to keep its kick on iref small} 1500 240 0 0 0.2 0.2 {} 1190 395 0 0 0.2 0.2 {}
+T {takes iref while cal_h is low, short to keep its kick on iref small} 1190 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -300 0 0 {name=MP5 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {stage 1, trips near vdd - 1 V, where the steering cascode sits well} 1920 240 0 0 0.2 0.2 {} 1450 -255 0 0 0.2 0.2 {}
+T {stage 1, trips near vdd - 1 V, where the steering cascode sits well} 1450 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 350 0 0 {name=MN3 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1540 60 0 0 {name=MN4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {equalize: stage 1 in unity feedback, never asserted while cal_h is low} 2760 240 0 0 0.2 0.2 {} 1590 105 0 0 0.2 0.2 {}
+T {equalize: stage 1 in unity feedback, never asserted while cal_h is low} 1590 105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1540 200 0 0 {name=MP6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -300 0 0 {name=MP7 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {replica of stage 1 at its trip point} 240 440 0 0 0.2 0.2 {} 1850 -255 0 0 0.2 0.2 {}
+T {replica of stage 1 at its trip point} 1850 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 350 0 0 {name=MN5 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 150 0 0 {name=MN6 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {stage 2 pair, s1 against the replica} 1080 440 0 0 0.2 0.2 {} 2150 195 0 0 0.2 0.2 {}
+T {stage 2 pair, s1 against the replica} 2150 195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 150 0 0 {name=MN7 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 350 0 0 {name=MN8 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2140 -300 0 1 {name=MP8 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -452,11 +452,11 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -300 0 0 {name=MP9 l=4u w=4u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -300 0 0 {name=MS7 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 350 0 0 {name=MS8 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1540 350 0 0 {name=MS9 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {no node floats while cal_h is low, so a cold operating point converges} 660 640 0 0 0.2 0.2 {} 1590 395 0 0 0.2 0.2 {}
+T {no node floats while cal_h is low, so a cold operating point converges} 1590 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 350 0 0 {name=MS10 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -300 0 0 {name=MS11 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -60 0 0 {name=MN9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {master} 1920 640 0 0 0.2 0.2 {} 2650 -15 0 0 0.2 0.2 {}
+T {master} 2650 -15 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 80 0 0 {name=MP10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 200 0 0 {name=MN10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -200 0 0 {name=MP11 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -465,10 +465,10 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -200 0 0 {name=MP12 l=0.45u w=2u ng=1 m=1 mo
 C {sg13g2_pr/sg13_hv_nmos.sym} 3140 -60 0 0 {name=MN12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3140 80 0 0 {name=MP13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -60 0 0 {name=MN13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {slave} 1920 840 0 0 0.2 0.2 {} 3350 -15 0 0 0.2 0.2 {}
+T {slave} 3350 -15 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 80 0 0 {name=MP14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 200 0 0 {name=MN14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {nor with cal_b holds q1 high while cal_h is low} 2760 840 0 0 0.2 0.2 {} 3550 245 0 0 0.2 0.2 {}
+T {nor with cal_b holds q1 high while cal_h is low} 3550 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3640 200 0 0 {name=MN15 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -330 0 0 {name=MP15 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -200 0 0 {name=MP16 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -477,7 +477,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -200 0 0 {name=MP17 l=0.45u w=2u ng=1 m=1 mo
 C {sg13g2_pr/sg13_hv_nmos.sym} 3940 -60 0 0 {name=MN17 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3940 80 0 0 {name=MP18 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 200 0 0 {name=MN18 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {output inverter on vddd, no 3.3 V swing reaches the logic} 2760 1040 0 0 0.2 0.2 {} 4250 245 0 0 0.2 0.2 {}
+T {output inverter on vddd, no 3.3 V swing reaches the logic} 4250 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -200 0 0 {name=MP19 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 140 100 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 1040 -100 0 1 {name=l2 lab=vdd}

@@ -107,16 +107,16 @@ C {iopin.sym} -100 -50 0 1 {name=p4 lab=a}
 C {iopin.sym} 1300 -250 0 0 {name=p5 lab=y}
 C {iopin.sym} 1300 -50 0 0 {name=p6 lab=yb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 50 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {input inverter on vddd} 240 40 0 0 0.2 0.2 {} 150 100 0 0 0.2 0.2 {}
+T {input inverter on vddd} 150 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -150 0 0 {name=MP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 50 0 0 {name=MN2 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {wide pull-downs, about 0.2 V of overdrive at ss_cold} 1080 40 0 0 0.2 0.2 {} 430 100 0 0 0.2 0.2 {}
+T {wide pull-downs, about 0.2 V of overdrive at ss_cold} 430 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 50 0 0 {name=MN3 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 -150 0 1 {name=MP2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak cross-coupled pair, so the pull-downs win at 1.08 V} 1920 40 0 0 0.2 0.2 {} 200 -250 0 0 0.2 0.2 {}
+T {weak cross-coupled pair, so the pull-downs win at 1.08 V} 200 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 -150 0 0 {name=MP3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 50 0 0 {name=MN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {output buffers on vdd} 660 240 0 0 0.2 0.2 {} 860 100 0 0 0.2 0.2 {}
+T {output buffers on vdd} 860 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -150 0 0 {name=MP4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 50 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -150 0 0 {name=MP5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

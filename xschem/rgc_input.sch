@@ -108,26 +108,26 @@ C {ipin.sym} -100 -330 0 0 {name=p8 lab=tcopy}
 C {ipin.sym} 1100 -250 0 1 {name=p9 lab=floor}
 C {ipin.sym} -100 110 0 0 {name=p10 lab=clamp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 250 0 0 {name=Mc l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {W/L 100 with source and well on in, so its gate sits near 0.45 V at 100 uA} 240 40 0 0 0.2 0.2 {} 260 240 0 0 0.2 0.2 {}
+T {W/L 100 with source and well on in, so its gate sits near 0.45 V at 100 uA} 260 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 350 0 0 {name=Cc model=cap_cmim w=27u l=27u m=1 spiceprefix=X}
-T {about 1.1 pF, more than half of a 2 pF photodiode for margin at 50 nA} 500 40 0 0 0.2 0.2 {} -60 420 0 0 0.2 0.2 {}
+T {about 1.1 pF, more than half of a 2 pF photodiode for margin at 50 nA} -60 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=Mp1 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {ota pair, 160 um2 a side for low offset, wells on the tail} 760 40 0 0 0.2 0.2 {} 250 -280 0 0 0.2 0.2 {}
+T {ota pair, 160 um2 a side for low offset, wells on the tail} 250 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -200 0 1 {name=Mp2 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {ota pair, matched to Mp1} 1020 40 0 0 0.2 0.2 {} 680 -280 0 0 0.2 0.2 {}
+T {ota pair, matched to Mp1} 680 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 0 0 1 {name=Mn1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {ota load, long so that it matches at 20 nA of tail} 1280 40 0 0 0.2 0.2 {} 250 40 0 0 0.2 0.2 {}
+T {ota load, long so that it matches at 20 nA of tail} 250 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=Mn2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {ota load, matched to Mn1} 1540 40 0 0 0.2 0.2 {} 660 -20 0 0 0.2 0.2 {}
+T {ota load, matched to Mn1} 660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -380 0 1 {name=Mt1 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {diode taking the Iin/10 tail copy} 1800 40 0 0 0.2 0.2 {} 110 -460 0 0 0.2 0.2 {}
+T {diode taking the Iin/10 tail copy} 110 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -380 0 0 {name=Mt2 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {tail copy into the pair, equal to Mt1} 2060 40 0 0 0.2 0.2 {} 560 -400 0 0 0.2 0.2 {}
+T {tail copy into the pair, equal to Mt1} 560 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 180 -60 0 0 {name=Mr l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {replica of Mc at a few nA from vref, sets the darkness gate level} 240 240 0 0 0.2 0.2 {} -80 -100 0 0 0.2 0.2 {}
+T {replica of Mc at a few nA from vref, sets the darkness gate level} -80 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 180 60 0 0 {name=Mb l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {second diode, one gate-source drop below the replica} 500 240 0 0 0.2 0.2 {} -80 20 0 0 0.2 0.2 {}
+T {second diode, one gate-source drop below the replica} -80 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 50 0 0 {name=Mk l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {clamp on the ota output, matched to Mb} 760 240 0 0 0.2 0.2 {} 860 40 0 0 0.2 0.2 {}
+T {clamp on the ota output, matched to Mb} 860 40 0 0 0.2 0.2 {}
 C {lab_wire.sym} 500 -60 0 0 {name=l1 lab=nd}
 C {lab_wire.sym} 140 -10 0 0 {name=l2 lab=rep}
