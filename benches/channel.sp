@@ -29,7 +29,7 @@ let fault = v(cal_fault)[last] gt level
 * the search's trial code against time, for the datasheet's calibration trace
 set wr_singlescale
 set wr_vecnames
-wrdata channel_trace.txt v(calrange) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata channel_trace.txt v(busy) v(calrange) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 print busy_end iout_low iout_high vddd_level sum_peak_pct
 print code_low code_high

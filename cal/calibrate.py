@@ -32,20 +32,33 @@ def channel_result(path):
     values["finished"] = values["busy_end"] < values["vddd_level"] / 2
     values["gain_error_low_pct"] = gain_error_pct(-values["iout_low"], 1e-6, 1.0)
     values["gain_error_high_pct"] = gain_error_pct(-values["iout_high"], 50e-6, 1 / 50)
-    values["converged"] = values["finished"] and values["cal_fault"] == 0 and all(
-        0 < values[name] < 31 for name in ("code_low", "code_high"))
     return values
 
 
+def converged(channel, trace):
+    """The search ran both ranges through, in order, and stored codes that its last trials allow."""
+    if not channel["finished"] or channel["cal_fault"] != 0:
+        return False
+    for high, name in ((0, "code_low"), (1, "code_high")):
+        try:
+            last = search_result(trace, high)
+        except ValueError:
+            return False
+        if channel[name] not in (last, last & ~1) or not 0 < channel[name] < 31:
+            return False
+    busy = [row for row in trace if row[1]]
+    return bool(busy) and busy[0][2] == 0 and busy[-1][2] == 1 and not trace[-1][1]
+
+
 def code_trace(path):
-    """Rows of (time, range, code) where the search's trial code or range changes, from the channel's trace."""
+    """Rows of (time, busy, range, code) where the search's state or trial code changes, from the channel's trace."""
     try:
         with open(path) as handle:
             names = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error}") from None
-    wanted = ["time", "v(calrange)", *TRIM_BITS]
+    wanted = ["time", "v(busy)", "v(calrange)", *TRIM_BITS]
     if names != wanted:
         raise ValueError(f"{path}: columns {names}, expected {wanted}")
     if not rows:
@@ -55,24 +68,25 @@ def code_trace(path):
         if len(words) != len(wanted):
             raise ValueError(f"{path}:{number}: {len(words)} columns, expected {len(wanted)}")
         try:
-            time, calrange, *bits = (float(word) for word in words)
+            time, *levels = (float(word) for word in words)
         except ValueError:
             raise ValueError(f"{path}:{number}: not a number in {' '.join(words)!r}") from None
-        if not all(math.isfinite(value) for value in (time, calrange, *bits)):
+        if not all(math.isfinite(value) for value in (time, *levels)):
             raise ValueError(f"{path}:{number}: a value that is not finite")
-        # the pins swing between vss and vddd; the level is half of the highest level seen
-        trace.append((time, calrange, bits))
-    level = max(max(bits) for _, _, bits in trace) / 2
+        trace.append((time, levels))
+
+    # the pins swing between vss and vddd; the level is half of the highest level seen
+    level = max(max(levels) for _, levels in trace) / 2
     if level <= 0:
-        raise ValueError(f"{path}: the trim pins never rise")
+        raise ValueError(f"{path}: no pin ever rises")
     changes = []
-    for time, calrange, bits in trace:
+    for time, (busy, calrange, *bits) in trace:
         code = sum(16 >> index for index, value in enumerate(bits) if value > level)
-        row = (time, int(calrange > level), code)
+        row = (time, int(busy > level), int(calrange > level), code)
         if not changes or row[1:] != changes[-1][1:]:
             changes.append(row)
 
-    # pins that move on one clock edge cross the level a few nanoseconds apart, so a code held
+    # pins that move on one clock edge cross the level a few nanoseconds apart, so a state held
     # for less than a tenth of a clock period is the edge and not a trial
     steady = []
     for index, row in enumerate(changes):
@@ -80,6 +94,27 @@ def code_trace(path):
         if following - row[0] >= GLITCH_S and (not steady or row[1:] != steady[-1][1:]):
             steady.append(row)
     return steady
+
+
+def search_result(trace, high):
+    """The code that a range's search ended on, checked trial by trial against the successive approximation.
+
+    The trials are the codes on the trim pins while busy in that range, after the cleared code
+    that the search starts from: bit 4 alone, then each decision with the next bit set.
+    """
+    trials = [code for _, busy, flag, code in trace if busy and flag == high]
+    while trials and trials[0] == 0:
+        trials.pop(0)
+    if len(trials) != 5:
+        raise ValueError(f"{len(trials)} trials in the {'high' if high else 'low'} range, not 5: {trials}")
+    if trials[0] != 16:
+        raise ValueError(f"the first trial is {trials[0]}, not 16")
+    for step in range(1, 5):
+        bit = 16 >> step
+        kept = trials[step] & ~bit
+        if trials[step] & bit == 0 or kept not in (trials[step - 1], trials[step - 1] & ~(bit << 1)):
+            raise ValueError(f"trial {trials[step]} does not follow trial {trials[step - 1]}")
+    return trials[-1]
 
 
 def sweep_points(name):
@@ -178,6 +213,10 @@ def report(results, command):
         "through its offset, so the sweep says nothing of nonlinearity. That row is judged on the",
         "transistors by the input_dc bench. The channel runs without mismatch, so its codes",
         "show the search converging rather than a spread of codes (the trim bench covers that).",
+        "A corner has converged when the search finished without cal_fault, the trim pins show",
+        "five trials in the low range and then five in the high range, each trial keeping or",
+        "clearing the bit before it and setting the next, and each stored code is the last",
+        "trial or the last trial less bit 0.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -216,7 +255,7 @@ def main():
     parser = argparse.ArgumentParser(description="whole-channel calibration at three corners, then a model sweep")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "cal"))
     parser.add_argument("--record", default=os.path.join(ROOT, "doc", "calibration.rst"))
-    parser.add_argument("--jobs", default="6")
+    parser.add_argument("--jobs", default="3")
     parser.add_argument("--reuse", action="store_true", help="read the last run's folder instead of simulating again")
     options = parser.parse_args()
 
@@ -235,10 +274,11 @@ def main():
             model_dir = os.path.join(sim, "spec", "model", corner)
             channel = channel_result(os.path.join(channel_dir, "run.log"))
             trace = code_trace(os.path.join(channel_dir, "channel_trace.txt"))
+            channel["converged"] = converged(channel, trace)
             os.makedirs(os.path.join(options.out, corner), exist_ok=True)
             with open(os.path.join(options.out, corner, "trace.txt"), "w") as handle:
                 handle.write("time_s range code\n")
-                for time, high, code in trace:
+                for time, _, high, code in trace:
                     handle.write(f"{time:.9e} {high} {code}\n")
             parameters = os.path.join(model_dir, "model_parameters.svh")
             points = run_sweep(os.path.join(options.out, corner), parameters,

@@ -123,11 +123,6 @@ gate nothing. Status is the sign-off's verdict on the row in that run.
 
 .. include:: electrical.rst
 
-The model's agreement with the transistors and the search logic's results in
-the stock OpenROAD flow were not measured in that run, because the channel's
-real-number model and the flow bench were not built when it was made. They
-will be filled in from a later run.
-
 The noise figure is an estimate from ``.noise``, since ngspice has no periodic
 noise analysis, and is referred to the input by the channel's gain at 1 kHz.
 Referred by the gain at each frequency, the same runs give 30.7 nA at tt and
@@ -189,6 +184,60 @@ calibration about 260 cycles (0.26 ms at 1 MHz).
 In run mode the mirror copies the input at the ratio that ``range`` selects,
 and the trim array applies that range's code. Code 16 gives the nominal ratio
 and a higher code a larger output.
+
+Real-number model
+-----------------
+
+``rtl/wacrssi_model.sv`` models the channel for Icarus as a gain per range
+and code, an output at zero input and one settling pole per range (its
+equation and parameters are in ``doc/blocks.rst``). The model bench fits the
+parameters at each corner from simulations of the whole channel and compares
+the model's gain at 1 uA in the low range with the transistors'. The figures
+below are the model's, fitted to the extracted core in the CI run.
+
+=============================== ========= ========= =========
+Parameter                       tt        ss_cold   ff_hot
+=============================== ========= ========= =========
+Gain at code 16, low range      1.00102   1.00033   1.00119
+Gain at code 16, high range     0.0200218 0.0200076 0.0200392
+Bit 0 to 4 weights (LSB)        1.03 2.07 1.04 2.09 1.03 2.06
+                                4.14 8.28 4.18 8.36 4.12 8.24
+                                16.49     16.64     16.43
+Half-LSB element (LSB)          0.516     0.521     0.533
+Offset, low range (nA)          0.189     0.159     0.026
+Offset, high range (nA)         0.004     0.003     0.021
+Time constant, low range (us)   0.661     0.546     0.750
+Time constant, high range (us)  0.0769    0.0716    0.0837
+Trim DNL (LSB)                  0.057     0.074     0.049
+Model gain error (%)            0.023     0.019     0.014
+=============================== ========= ========= =========
+
+The LSB is 2/405 of the output at code 16. The bit weights read 3 to 4 %
+above their nominal values in both ranges, because the divider fingers whose
+drains sit at vdd carry a little more current than those at the steering
+node. The time constants are chosen so that a single pole reaches 1 % of its
+final value when the transistors do, for the two specified steps. The
+low-range response overshoots by about 20 %, so the model settles more
+smoothly than the circuit, but no later.
+
+``make cal`` applies the codes that the search finds on the transistors to
+the model and sweeps both ranges. Its last record is in
+``doc/calibration.rst``.
+
+Search logic
+------------
+
+trim_sar goes through the kit's stock OpenROAD flow for ihp-sg13g2 with the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. In the CI run
+it synthesised to 222 cells, 38 of them flip-flops, and was placed in a
+143.7 um by 143.7 um die at about 35 % cell utilisation. It routed with no
+violation. The worst setup slack with a 5 % derate is 298.9 ns, on the path
+from the range input to a trim output through the input and output budgets of
+``flow/constraint.sdc``. The worst hold slack is 0.120 ns, at the fast
+corner, between the first two stages of the cal_start synchroniser, where the
+flow's 0.1 ns hold margin holds. The flow's
+KLayout deck also lists 15 chip-level density and coverage items, which a
+block without the chip's fill cannot meet, and those are not counted.
 
 Area
 ----

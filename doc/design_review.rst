@@ -378,3 +378,79 @@ clean clone and one operating point of the extracted core at tt.
      - None beyond the 8 um fingers. The rows allow one code, and the search
        never ended at an end stop.
      - rows trim_span_bottom and trim_span_top
+
+Findings on the model, the flow and the calibration
+---------------------------------------------------
+
+The real-number model and its bench, the search's testbench around the model,
+the flow script, ``make cal`` and the four redrawn schematics were reviewed
+by a reviewer with no part in them, from the sources, the ``make cal`` run
+and testbench mutants of its own. The reviewer ran no sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - ``make cal`` called a corner converged from the stored codes alone. A
+       search that never started leaves code 16, the reset value, which is
+       also the right code without mismatch, and was reported converged.
+     - serious
+     - The channel bench writes busy, cal_range and the trim pins, and a
+       corner counts as converged only when the trim pins show five trials in
+       the low range and then five in the high range, each following the
+       successive approximation, and the stored codes are the last trials'.
+     - ``tests/test_cal.py`` (a search that never ran, a skipped trial,
+       codes the trials do not allow); ``doc/calibration.rst``
+   * - 33
+     - A search that raised cal_fault for one range alone passed the
+       testbench, since its end-stop cases put both ranges at an end stop.
+     - minor
+     - Two cases with one range at an end stop and the other inside the span.
+     - row logic_bench (both mutants now fail it)
+   * - 34
+     - A search that set its trial bit after equalize passed the testbench.
+     - minor
+     - The testbench holds the trim code from the rise of equalize to the fall
+       of strobe.
+     - row logic_bench (the mutant fails 18 to 20 checks)
+   * - 35
+     - The model bench ran the SystemVerilog model at one point, so a model
+       with its two poles swapped passed it, and trim_dnl moved with a fitted
+       weight rather than the model's output.
+     - minor
+     - The model runs through the bench's own cases and is compared with the
+       transistors at each, and trim_dnl is taken from its outputs at all 32
+       codes.
+     - model bench (see ``benches/model.py``)
+   * - 36
+     - No gating row saw a slip in the half-LSB element, which moves every
+       trimmed result by half an LSB (0.25 %) and leaves trim_dnl unchanged.
+     - minor
+     - Rows half_element_low and half_element_high hold the fitted element to
+       0.4 to 0.6 LSB (0.52 to 0.53 LSB in CI).
+     - rows half_element_low and half_element_high
+   * - 37
+     - In the redrawn bias cell the ibias gate line crossed the stack nodes
+       10 units from their labels, and its riser shared a line with the nbot
+       riser.
+     - minor
+     - The gate line runs lower and the nbot riser on its own line. The
+       netlists were compared again and are equal.
+     - netlists compared before and after
+   * - 38
+     - The note beside the input pair gave 160 um2 a side where the devices
+       are 40 um2 (W = 20 um in total, L = 2 um).
+     - minor
+     - The note reads 40 um2.
+     - ``xschem/rgc_input.sch``
+   * - 39
+     - ``make cal`` started six simulations at once.
+     - minor
+     - It starts three by default (``--jobs``).
+     - ``cal/calibrate.py``

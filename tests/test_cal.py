@@ -19,15 +19,14 @@ class ChannelResult(unittest.TestCase):
         self.assertEqual((result["code_low"], result["code_high"]), (13, 19))
         self.assertAlmostEqual(result["gain_error_low_pct"], 0.4, places=6)
         self.assertAlmostEqual(result["gain_error_high_pct"], -1.0, places=6)
-        self.assertTrue(result["converged"])
+        self.assertTrue(result["finished"])
 
-    def test_search_still_busy_has_not_converged(self):
-        self.assertFalse(cal.channel_result(case("channel_busy.log"))["converged"])
+    def test_search_still_busy_has_not_finished(self):
+        self.assertFalse(cal.channel_result(case("channel_busy.log"))["finished"])
 
-    def test_end_stop_with_fault_has_not_converged(self):
+    def test_end_stop_is_read(self):
         result = cal.channel_result(case("channel_fault.log"))
-        self.assertEqual(result["code_high"], 31)
-        self.assertFalse(result["converged"])
+        self.assertEqual((result["code_high"], result["cal_fault"]), (31, 1))
 
     def test_half_code_fails(self):
         with self.assertRaises(ValueError):
@@ -43,12 +42,14 @@ class ChannelResult(unittest.TestCase):
 
 
 class CodeTrace(unittest.TestCase):
-    def test_changes_of_code_and_range(self):
+    def test_changes_of_state_and_code(self):
         self.assertEqual(cal.code_trace(case("trace.txt")), [
-            (0.0, 0, 0), (1e-6, 0, 16), (3e-6, 0, 8), (4e-6, 0, 13), (5e-6, 1, 13), (6e-6, 1, 17)])
+            (0.0, 0, 0, 0), (1e-6, 0, 0, 16), (2e-6, 1, 0, 0), (3e-6, 1, 0, 16), (4e-6, 1, 0, 24),
+            (5e-6, 1, 0, 20), (6e-6, 1, 0, 22), (7e-6, 1, 0, 21), (8e-6, 1, 1, 0), (9e-6, 1, 1, 16),
+            (10e-6, 1, 1, 8), (11e-6, 1, 1, 12), (12e-6, 1, 1, 10), (13e-6, 1, 1, 11), (14e-6, 0, 0, 20)])
 
     def test_edge_between_two_codes_is_dropped(self):
-        self.assertEqual(cal.code_trace(case("trace_glitch.txt")), [(0.0, 0, 24), (1.000004e-6, 0, 20)])
+        self.assertEqual(cal.code_trace(case("trace_glitch.txt")), [(0.0, 1, 0, 24), (1.000004e-6, 1, 0, 20)])
 
     def test_swapped_columns_fail(self):
         with self.assertRaises(ValueError):
@@ -61,6 +62,46 @@ class CodeTrace(unittest.TestCase):
     def test_missing_trace_fails(self):
         with self.assertRaises(ValueError):
             cal.code_trace(case("no_such.txt"))
+
+
+class Convergence(unittest.TestCase):
+    def test_last_trials_of_both_ranges(self):
+        trace = cal.code_trace(case("trace.txt"))
+        self.assertEqual(cal.search_result(trace, 0), 21)
+        self.assertEqual(cal.search_result(trace, 1), 11)
+
+    def test_codes_that_the_trials_allow(self):
+        channel = cal.channel_result(case("channel_match.log"))
+        self.assertTrue(cal.converged(channel, cal.code_trace(case("trace.txt"))))
+
+    def test_codes_that_the_trials_do_not_allow(self):
+        channel = cal.channel_result(case("channel_run.log"))
+        self.assertFalse(cal.converged(channel, cal.code_trace(case("trace.txt"))))
+
+    def test_search_that_never_ran(self):
+        channel = cal.channel_result(case("channel_run.log"))
+        channel["code_low"] = channel["code_high"] = 16
+        self.assertFalse(cal.converged(channel, cal.code_trace(case("trace_idle.txt"))))
+
+    def test_skipped_trial(self):
+        trace = cal.code_trace(case("trace_skipped.txt"))
+        with self.assertRaises(ValueError):
+            cal.search_result(trace, 1)
+        self.assertFalse(cal.converged(cal.channel_result(case("channel_match.log")), trace))
+
+    def test_trial_that_does_not_follow(self):
+        trace = [(0.0, 1, 0, 0), (1.0, 1, 0, 16), (2.0, 1, 0, 24), (3.0, 1, 0, 28), (4.0, 1, 0, 26), (5.0, 1, 0, 25)]
+        self.assertEqual(cal.search_result(trace, 0), 25)
+        broken = trace[:3] + [(3.0, 1, 0, 4)] + trace[4:]
+        with self.assertRaises(ValueError):
+            cal.search_result(broken, 0)
+
+    def test_fault_or_busy_has_not_converged(self):
+        trace = cal.code_trace(case("trace.txt"))
+        for name in ("channel_busy.log", "channel_fault.log"):
+            channel = cal.channel_result(case(name))
+            channel["code_low"], channel["code_high"] = 20, 11
+            self.assertFalse(cal.converged(channel, trace))
 
 
 class Sweep(unittest.TestCase):

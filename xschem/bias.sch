@@ -75,34 +75,34 @@ N 2220 450 3060 450 {lab=vss}
 N 3060 450 3480 450 {lab=vss}
 N 3480 450 3760 450 {lab=vss}
 N 120 330 120 450 {lab=vss}
-N 120 180 120 210 {lab=nbot}
-N 120 210 120 240 {lab=nbot}
-N 120 240 120 270 {lab=nbot}
+N 120 180 120 245 {lab=nbot}
+N 120 245 120 250 {lab=nbot}
+N 120 250 120 270 {lab=nbot}
 N 540 -450 540 -330 {lab=vdd}
 N 540 -270 540 -250 {lab=px1}
 N 540 -250 540 -180 {lab=px1}
 N 540 330 540 450 {lab=vss}
-N 540 180 540 210 {lab=nx1}
-N 540 210 540 270 {lab=nx1}
+N 540 180 540 245 {lab=nx1}
+N 540 245 540 270 {lab=nx1}
 N 540 -120 540 -80 {lab=pbot}
 N 540 -80 540 120 {lab=pbot}
 N 960 -450 960 -330 {lab=vdd}
 N 960 -270 960 -250 {lab=px2}
 N 960 -250 960 -180 {lab=px2}
 N 960 330 960 450 {lab=vss}
-N 960 180 960 210 {lab=nx2}
-N 960 210 960 270 {lab=nx2}
+N 960 180 960 245 {lab=nx2}
+N 960 245 960 270 {lab=nx2}
 N 960 -120 960 -80 {lab=vcp}
 N 960 -80 960 120 {lab=vcp}
 N 1380 330 1380 450 {lab=vss}
-N 1380 180 1380 210 {lab=nx3}
-N 1380 210 1380 270 {lab=nx3}
+N 1380 180 1380 245 {lab=nx3}
+N 1380 245 1380 270 {lab=nx3}
 N 1800 -450 1800 -330 {lab=vdd}
 N 1800 -270 1800 -250 {lab=px3}
 N 1800 -250 1800 -180 {lab=px3}
 N 1800 330 1800 450 {lab=vss}
-N 1800 180 1800 210 {lab=nx4}
-N 1800 210 1800 270 {lab=nx4}
+N 1800 180 1800 245 {lab=nx4}
+N 1800 245 1800 270 {lab=nx4}
 N 1800 -120 1800 20 {lab=vcn1}
 N 1800 20 1800 80 {lab=vcn1}
 N 1800 80 1800 120 {lab=vcn1}
@@ -110,8 +110,8 @@ N 2220 -450 2220 -330 {lab=vdd}
 N 2220 -270 2220 -250 {lab=px4}
 N 2220 -250 2220 -180 {lab=px4}
 N 2220 330 2220 450 {lab=vss}
-N 2220 180 2220 210 {lab=nx5}
-N 2220 210 2220 270 {lab=nx5}
+N 2220 180 2220 245 {lab=nx5}
+N 2220 245 2220 270 {lab=nx5}
 N 2220 -120 2220 40 {lab=vcn2}
 N 2220 40 2220 80 {lab=vcn2}
 N 2220 80 2220 120 {lab=vcn2}
@@ -159,35 +159,35 @@ N 1740 -220 2160 -220 {lab=vcp}
 N 2160 -220 2580 -220 {lab=vcp}
 N 2580 -220 3000 -220 {lab=vcp}
 N 60 150 80 150 {lab=ibias}
-N 60 150 60 220 {lab=ibias}
+N 60 150 60 200 {lab=ibias}
 N 60 300 80 300 {lab=nbot}
 N 60 300 60 390 {lab=nbot}
 N 480 150 500 150 {lab=ibias}
-N 480 150 480 220 {lab=ibias}
+N 480 150 480 200 {lab=ibias}
 N 480 300 500 300 {lab=nbot}
 N 480 300 480 390 {lab=nbot}
 N 900 150 920 150 {lab=ibias}
-N 900 150 900 220 {lab=ibias}
+N 900 150 900 200 {lab=ibias}
 N 900 300 920 300 {lab=nbot}
 N 900 300 900 390 {lab=nbot}
 N 1320 150 1340 150 {lab=ibias}
-N 1320 150 1320 220 {lab=ibias}
+N 1320 150 1320 200 {lab=ibias}
 N 1320 300 1340 300 {lab=nbot}
 N 1320 300 1320 390 {lab=nbot}
-N 40 220 60 220 {lab=ibias}
-N 60 220 480 220 {lab=ibias}
-N 480 220 900 220 {lab=ibias}
-N 900 220 1320 220 {lab=ibias}
-N 40 390 60 390 {lab=nbot}
+N 40 200 60 200 {lab=ibias}
+N 60 200 480 200 {lab=ibias}
+N 480 200 900 200 {lab=ibias}
+N 900 200 1320 200 {lab=ibias}
+N 20 390 60 390 {lab=nbot}
 N 60 390 480 390 {lab=nbot}
 N 480 390 900 390 {lab=nbot}
 N 900 390 1320 390 {lab=nbot}
 N -150 100 40 100 {lab=ibias}
 N 40 100 120 100 {lab=ibias}
 N 120 100 120 120 {lab=ibias}
-N 40 100 40 220 {lab=ibias}
-N 40 240 120 240 {lab=nbot}
-N 40 240 40 390 {lab=nbot}
+N 40 100 40 200 {lab=ibias}
+N 20 250 120 250 {lab=nbot}
+N 20 250 20 390 {lab=nbot}
 N 460 -80 540 -80 {lab=pbot}
 N 460 -390 460 -80 {lab=pbot}
 N 880 -80 960 -80 {lab=vcp}
@@ -287,19 +287,19 @@ C {lab_pin.sym} 2240 -150 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 2240 150 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 2660 -150 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 3080 -150 0 1 {name=l12 lab=vdd}
-C {lab_wire.sym} 40 240 0 0 {name=l13 lab=nbot}
+C {lab_wire.sym} 20 250 0 0 {name=l13 lab=nbot}
 C {lab_wire.sym} 460 -80 0 0 {name=l14 lab=pbot}
 C {lab_wire.sym} 880 -80 0 0 {name=l15 lab=vcp}
-C {lab_wire.sym} 120 210 0 1 {name=l16 lab=nbot}
+C {lab_wire.sym} 120 245 0 1 {name=l16 lab=nbot}
 C {lab_wire.sym} 540 -250 0 1 {name=l17 lab=px1}
-C {lab_wire.sym} 540 210 0 1 {name=l18 lab=nx1}
+C {lab_wire.sym} 540 245 0 1 {name=l18 lab=nx1}
 C {lab_wire.sym} 960 -250 0 1 {name=l19 lab=px2}
-C {lab_wire.sym} 960 210 0 1 {name=l20 lab=nx2}
-C {lab_wire.sym} 1380 210 0 1 {name=l21 lab=nx3}
+C {lab_wire.sym} 960 245 0 1 {name=l20 lab=nx2}
+C {lab_wire.sym} 1380 245 0 1 {name=l21 lab=nx3}
 C {lab_wire.sym} 1800 -250 0 1 {name=l22 lab=px3}
-C {lab_wire.sym} 1800 210 0 1 {name=l23 lab=nx4}
+C {lab_wire.sym} 1800 245 0 1 {name=l23 lab=nx4}
 C {lab_wire.sym} 2220 -250 0 1 {name=l24 lab=px4}
-C {lab_wire.sym} 2220 210 0 1 {name=l25 lab=nx5}
+C {lab_wire.sym} 2220 245 0 1 {name=l25 lab=nx5}
 C {lab_wire.sym} 2640 -250 0 1 {name=l26 lab=px5}
 C {lab_wire.sym} 3060 -250 0 1 {name=l27 lab=px6}
 C {lab_wire.sym} 3060 240 0 1 {name=l28 lab=ncl}

@@ -112,7 +112,7 @@ T {W/L 100 with source and well on in, so its gate sits near 0.45 V at 100 uA} 2
 C {sg13g2_pr/cap_cmim.sym} 100 350 0 0 {name=Cc model=cap_cmim w=27u l=27u m=1 spiceprefix=X}
 T {about 1.1 pF, more than half of a 2 pF photodiode for margin at 50 nA} -60 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=Mp1 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {ota pair, 160 um2 a side for low offset, wells on the tail} 250 -280 0 0 0.2 0.2 {}
+T {ota pair, 40 um2 a side for low offset, wells on the tail} 250 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -200 0 1 {name=Mp2 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {ota pair, matched to Mp1} 680 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 0 0 1 {name=Mn1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

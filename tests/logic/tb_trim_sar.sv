@@ -49,7 +49,7 @@ module tb_trim_sar;
   // channel model in place of the transistors
   // the photocurrent follows cal_range while busy, as a user must drive it, and the range pin
   // afterwards; every case has an instance of its own with that case's untrimmed gains
-  localparam int CASES = 14;
+  localparam int CASES = 16;
   localparam int DRAWN = 10;
   localparam real IREF_CAL = 1.0e-6;
   localparam real HIGH_INPUT = 50.0e-6;
@@ -68,13 +68,16 @@ module tb_trim_sar;
   endfunction
 
   // untrimmed gain errors: drawn cases inside the span (about -7 % to +8 %), then both end stops
+  // in both ranges, then one range at an end stop with the other inside the span
   function automatic real untrimmed_error(input int index, input bit high);
     if (index < DRAWN) return 0.005 + 0.065 * draw(2 * index + high);
     case (index)
       DRAWN: return high ? -0.10 : 0.10;
       DRAWN + 1: return high ? 0.10 : -0.10;
       DRAWN + 2: return high ? 0.10 : 0.10;
-      default: return high ? -0.10 : -0.10;
+      DRAWN + 3: return high ? -0.10 : -0.10;
+      DRAWN + 4: return high ? 0.0 : 0.10;
+      default: return high ? -0.10 : 0.0;
     endcase
   endfunction
 
@@ -162,7 +165,10 @@ module tb_trim_sar;
   int cal_rise, cal_fall, cal_range_rise;
   int equalize_rise[$], equalize_fall[$], strobe_rise[$], strobe_fall[$];
   logic [4:0] strobe_trim[$];
+  logic [4:0] held_trim;
+  bit holding;
   int follow_errors;
+  int hold_errors;
 
   task automatic clear_log();
     cal_rise = -1;
@@ -174,6 +180,8 @@ module tb_trim_sar;
     strobe_fall.delete();
     strobe_trim.delete();
     follow_errors = 0;
+    hold_errors = 0;
+    holding = 1'b0;
   endtask
 
   always @(negedge clk) begin
@@ -181,7 +189,16 @@ module tb_trim_sar;
     if (cal && !previous_cal) cal_rise = cycle;
     if (!cal && previous_cal) cal_fall = cycle;
     if (cal_range && !previous_cal_range) cal_range_rise = cycle;
-    if (equalize && !previous_equalize) equalize_rise.push_back(cycle);
+    if (equalize && !previous_equalize) begin
+      equalize_rise.push_back(cycle);
+      held_trim = trim;
+      holding = 1'b1;
+    end
+
+    // the trial code is set before the comparator is equalized and held until its decision
+    if (holding && trim !== held_trim) hold_errors++;
+    if (!strobe && previous_strobe) holding = 1'b0;
+
     if (!equalize && previous_equalize) equalize_fall.push_back(cycle);
     if (strobe && !previous_strobe) begin
       strobe_rise.push_back(cycle);
@@ -253,6 +270,8 @@ module tb_trim_sar;
               $sformatf("%s: decision %0d takes %0d cycles", name, i, equalize_rise[i + 1] - strobe_fall[i]));
     end
 
+    check(hold_errors == 0,
+          $sformatf("%s: trim moved on %0d cycles between equalize and the end of strobe", name, hold_errors));
     check(follow_errors == 0,
           $sformatf("%s: busy, cal or range_sel disagreed on %0d cycles", name, follow_errors));
   endtask

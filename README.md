@@ -48,8 +48,11 @@ IBIAS and IREF_CAL are sourced into their pins. At the comparator's trip point
 IREF_CAL stays saturated there. While the output is below IREF_CAL the summing
 node rises only until that mirror leaves saturation, which keeps it below vdd.
 
-The blocks and their ports are listed in [doc/blocks.rst](doc/blocks.rst), and
-the drawn core is described in [doc/layout.rst](doc/layout.rst).
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The blocks and their
+ports, the real-number model among them, are listed in
+[doc/blocks.rst](doc/blocks.rst), the drawn core is described in
+[doc/layout.rst](doc/layout.rst), and the last calibration of the whole
+channel by `make cal` is recorded in [doc/calibration.rst](doc/calibration.rst).
 
 ## Results
 
@@ -77,10 +80,12 @@ and over the listed conditions.
 | quiescent_current: zero input, comparator off, the 1 uA of IBIAS included | 100 uA | 5.03 uA | tt | extracted core, CI, iq bench |
 | loop_phase_margin: 50 nA to 100 uA, both ranges, 0.5 and 2 pF | 45 deg | 63.4 deg | ff_hot, 2 pF | extracted core, CI, loop bench |
 | startup: output within 1 % after a 10 us supply ramp | 50 us | 13.5 us | ss_cold | extracted core, CI, startup bench |
-| logic_bench: search testbench failures (against a comparator model) | 0 | 0 | Icarus | RTL, CI, logic bench |
+| model_gain: the model's gain against the transistors at 1 uA, low range | 1 % | 0.023 % | tt | model fitted to the extracted core, CI, model bench |
+| logic_bench: search testbench failures, deciding on the real-number model | 0 | 0 | Icarus | RTL and model, CI, logic bench |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus | RTL, CI, logic bench |
-| model_gain | 1 % | not built | | pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | pending |
+| flow_violations: routing, antenna and design-rule violations after the stock flow | 0 | 0 | slow and fast Liberty | trim_sar routed, CI, flow bench |
+| flow_setup_slack: worst setup slack, 5 % derate | 0 ns | 298.9 ns | slow and fast Liberty | trim_sar routed, CI, flow bench |
+| flow_hold_slack: worst hold slack, 5 % derate | 0 ns | 0.120 ns | fast Liberty | trim_sar routed, CI, flow bench |
 | input_noise (stretch): 1 kHz to 1 MHz at 100 nA, 2 pF | 1 nA | 0.85 nA | tt | extracted core, CI, noise bench (estimate from .noise, the bench's reference mirrors included) |
 | trimmed gain, 0.5 % (stretch), both ranges | 0.5 % | 0.45 % | tt, sample 20 | extracted core, CI, trim bench |
 
@@ -94,12 +99,21 @@ do not reach.
 | trim_span_top: codes from code 30 with IREF_CAL at 1.07 uA, both ranges | 1 | 1 | every corner | extracted core, CI, trim_span bench |
 | channel_code_order: codes from 6, 21 and 24 with IREF_CAL mid-step above each | 0 | 0 | tt | extracted core, CI, channel_code bench |
 | trim_step_spread: trim step's distance from its mean, 50 nA to 2 uA | 10 % | 1.42 % | ss_cold | extracted core, CI, trim_step bench |
+| trim_dnl: largest distance of a one-code trim step from the mean step, both ranges, no mismatch | 0.25 LSB | 0.074 LSB | ss_cold | model fitted to the extracted core, CI, model bench |
 | comparator_high_level: comparator output high, percent of vddd | at least 90 % | 100 % | every corner | extracted core, CI, cmp_level bench |
 | comparator_peak: comparator output peak, percent of vddd | 110 % | 105.9 % | tt | extracted core, CI, cmp_level bench |
 | comparator_low_level | 100 mV | 0.00002 mV | ff_hot | extracted core, CI, cmp_level bench |
 | recovery_dark_50n (stretch): output within 1 % after 200 us of darkness, then 50 nA | 20 us | 36.3 us, missed | ff_hot | extracted core, CI, recovery_low bench |
 | recovery_dark_100u (stretch): the same, then 100 uA in the high range | 20 us | 0.63 us | ff_hot | extracted core, CI, recovery bench |
 | range_change (stretch): run-mode change from the low to the high range at 2 uA | 10 us | 8.65 us | ff_hot | extracted core, CI, recovery bench |
+
+Four planted faults, each a patch that sign-off applies to a copy, are caught
+in CI. A compensation capacitor drawn 2.7 um square instead of 27 um fails
+loop_phase_margin. A bit-4 trim group drawn with 31 fingers instead of 32
+moves that bit's weight, as the model bench prints it, from 16.49 to 16.02 LSB
+at tt and fails trim_dnl (0.55 LSB at tt, 0.54 to 0.56 LSB over the corners).
+An inverted decision in the search fails logic_bench (64 failed checks), and a
+missing tail-copy strap in the core fails its LVS.
 
 The drawn core itself, in `signoff/core.toml`, passes the kit's DRC and LVS
 against `netlist/core.spice`, its planted layout fault is caught by LVS, and
@@ -118,13 +132,14 @@ stop, so the span covers at least -7 % to +7 % of gain error.
 
 ## Testbenches
 
-Every bench is a plain ngspice deck in `benches/` except trim, trim_span and
-logic, which are commands. The analog benches instantiate the top cell of
+Every bench is a plain ngspice deck in `benches/` except trim, trim_span,
+model, logic and flow, which are commands. The analog benches instantiate the top cell of
 `netlist/wacrssi.spice`, whose core leaves are the folded extractions of the
 drawn layout, in the surroundings of `benches/fixture.inc` or their own: the
 photodiode as a current source with 2 pF (or `cpd`) of junction capacitance
-and 50 ohm in series, the ADC as 1 kohm and 2 pF to a source at `vout`, the
-1.2 V logic pins through 1 kohm, and IBIAS and IREF_CAL from a wide-swing
+(with 50 ohm in series in `fixture.inc` and the channel bench), the ADC as
+1 kohm and 2 pF (3 pF in input_dc, settle, loop and channel) to a source at
+`vout`, the 1.2 V logic pins through 1 or 2 kohm, and IBIAS and IREF_CAL from a wide-swing
 cascoded PMOS mirror of kit devices (`benches/reference.inc`), so that the
 reference pins saturate below vdd as a chip's own references do.
 
@@ -145,7 +160,9 @@ reference pins saturate below vdd as a chip's own references do.
 | noise | output noise from 1 kHz to 1 MHz at 100 nA with 2 pF, referred to the input by the passband gain (an estimate from .noise) |
 | cmp_level | the comparator's output at the logic input for both decisions |
 | trim_step | the trim array alone: the step per LSB around code 16 at 50 nA, 1 uA, 2 uA and 100 uA |
-| logic | the search's self-checking testbench and reset test in Icarus, against a comparator model that keeps its last decision |
+| model | fits the real-number model's parameters at the corner (sweep slope through the zero-input output, bit weights and half-LSB element by operating points, offset, a time constant from each specified step), then compares the model's gain at 1 uA in the low range, run in Icarus, with the transistors' |
+| logic | the search's self-checking testbench and reset test in Icarus, deciding on the channel's real-number model: 10 cases with seeded untrimmed errors inside the span and 4 at the end stops |
+| flow | trim_sar through the kit's stock OpenROAD flow (`flow/run.sh`), then OpenSTA at the slow and fast Liberty corners with a 5 % derate |
 | core_dc | the drawn core alone (signoff/core.toml), extracted, with the bias cell: input node at 50 nA, 2 uA and 100 uA in both ranges |
 
 The trim bench decides each trial by an operating point. Where one does not
@@ -154,24 +171,30 @@ search makes it (equalized, released for the 16-cycle wait, then read), and
 the bench prints how many trials were so decided.
 
 The noise figure is referred to the input by the gain at 1 kHz, as is usual
-for optical receivers. Referred by the gain at each frequency it reads about
-4.5 nA, because the loop's bandwidth at 100 nA is below 1 MHz. The noise bench
-prints that figure as `shaped_input_noise_na`.
+for optical receivers. Referred by the gain at each frequency it reads 30.7 nA
+at tt and 17.1 to 52.7 nA over the corners (CI), because the loop's bandwidth
+at 100 nA is below 1 MHz. The noise bench prints that figure as
+`shaped_input_noise_na`.
 
 ## Tools
 
 The project needs the tools of the chip machine image: ngspice 45 with its
 Icarus co-simulation library, Icarus Verilog, xschem, Magic, KLayout, Netgen,
-the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off
-command. Only a `signoff run`
-whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item stands in [signoff/pending](signoff/pending).
+OpenROAD and Yosys with read_slang, the stock OpenROAD flow under `FLOW_HOME`
+(`/opt/orfs/flow` when unset), the IHP SG13G2 kit under `PDK_ROOT`, and
+`signoff`, the project's sign-off command. Only a `signoff run` whose last line
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+stands in [signoff/pending](signoff/pending), which also lists the stretch rows
+that are missed. `make plots` alone needs matplotlib, which it installs into
+`build/venv`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make cal` | builds the netlists and the search logic, then calibrates the whole channel at typical and prints both codes and gain errors |
+| `make cal` | calibrates the whole channel by its own search (channel bench, d_cosim) at tt, ss_cold and ff_hot, fits the model there, sweeps both ranges on the model with the codes found, and rewrites [doc/calibration.rst](doc/calibration.rst) (about 6 minutes on 6 cores) |
+| `make plots` | reruns the benches behind the datasheet's plots at tt and redraws `doc/plot_*.png`, with matplotlib installed from `doc/requirements.txt` into `build/venv` (needs `make cal` first for the calibration trace) |
+| `make tables RUN=build/signoff/wacrssi NAME=CI` | rewrites the datasheet's electrical and trim tables from a sign-off run folder |
 | `make test` | builds everything and runs the project's own tests (what CI runs) |
 | `make layout` | draws the core and its leaves into `build/layout` |
 | `make extract` | extracts the leaves and folds them into `build/folded` |
