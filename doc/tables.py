@@ -221,7 +221,12 @@ def source_of(netlists, run, bench):
             raise TableError(f"unknown netlist '{netlist}' in the values of the {bench} bench")
     if len(kinds) != 1:
         raise TableError(f"the {bench} bench's values come from {sorted(kinds)}")
-    return f"{kinds.pop()}, {bench} bench, {run.name}"
+    kind = kinds.pop()
+
+    # the model bench's figures are the real-number model's, fitted to whatever the run simulated
+    if bench == "model":
+        kind = f"model fitted to the {kind}"
+    return f"{kind}, {bench} bench, {run.name}"
 
 
 def limit_text(row):

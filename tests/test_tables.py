@@ -4,6 +4,7 @@ import os
 import shutil
 import sys
 import tempfile
+import types
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -102,6 +103,19 @@ class Electrical(Generated):
                 handle.write(text.replace("build/folded/mirror.spice", "build/xschem/mirror.spice"))
         _, written, _ = self.run_tables(self.broken_copy(schematic))
         self.assertEqual(cells_of(written["electrical.rst"], "Input node movement")[8], "schematic, input_dc bench, case")
+
+
+class Source(unittest.TestCase):
+    def run_of(self, inputs):
+        return types.SimpleNamespace(inputs=inputs, name="CI")
+
+    def test_model_figures_are_named_as_the_model(self):
+        folded = [f"/x/build/folded/{leaf}.spice" for leaf in tables.LEAVES]
+        self.assertEqual(tables.source_of(["schematic"], self.run_of(folded), "model"),
+                         "model fitted to the extracted core, model bench, CI")
+        self.assertEqual(tables.source_of(["schematic"], self.run_of(folded), "zero"), "extracted core, zero bench, CI")
+        self.assertEqual(tables.source_of(["schematic"], self.run_of([]), "model"),
+                         "model fitted to the schematic, model bench, CI")
 
 
 class TrimStatistics(Generated):
