@@ -367,9 +367,12 @@ clean clone and one operating point of the extracted core at tt.
        bench's PMOS mirror and brought in the extracted core. The
        contributions of the two were not separated.
      - minor
-     - None yet. The stretch row is still met. The per-device contributions
-       are to be printed once, to tell the bench's own noise from the
-       channel's.
+     - The per-device contributions were printed once, at tt, by a copy of
+       the noise bench that asks ngspice for its per-device summary (not
+       committed). Of the output noise power from 1 kHz to 1 MHz at 100 nA,
+       the channel's bias cell gives 55.8 %, the bench's IBIAS mirror
+       36.6 % and the core 7.7 %. The channel's own share is 0.68 nA of the
+       0.85 nA input-referred figure, and the stretch row is met either way.
      - stretch row input_noise (printed, gates nothing)
    * - 31
      - The trim-span rows are met with no margin: the top end misses by one
