@@ -127,7 +127,12 @@ The noise figure is an estimate from ``.noise``, since ngspice has no periodic
 noise analysis, and is referred to the input by the channel's gain at 1 kHz.
 Referred by the gain at each frequency, the same runs give 30.7 nA at tt and
 17.1 to 52.7 nA over the corners (``shaped_input_noise_na`` in the noise
-bench's log), because the loop's bandwidth at 100 nA lies below 1 MHz.
+bench's log), because the loop's bandwidth at 100 nA lies below 1 MHz. The
+figure includes the noise of the bench's IBIAS source, a PMOS mirror of kit
+devices. Split once by device at tt (a copy of the noise bench with ngspice's
+per-device summary), 36.6 % of the output noise power comes from that mirror,
+55.8 % from the bias cell and 7.7 % from the core, so the channel's own
+share is about 0.68 nA.
 
 Recovery from 200 us of darkness to 50 nA misses its 20 us goal at every
 corner. It gates nothing.
