@@ -13,7 +13,8 @@ from trim import apply_code  # noqa: E402
 
 TOP = os.path.join(ROOT, "netlist", "wacrssi.spice")
 FIXTURE = os.path.join(HERE, "fixture.inc")
-MODEL = os.path.join(ROOT, "rtl", "wacrssi_model.sv")
+# a copy of the model can stand in for it, to show what the comparisons catch
+MODEL = os.path.join(ROOT, os.environ.get("WACRSSI_MODEL_SOURCE", os.path.join("rtl", "wacrssi_model.sv")))
 
 BITS = 5
 NOMINAL = 16
@@ -28,12 +29,14 @@ COMPARED = 1e-6
 EXCLUDED = 0.02
 
 # per range: range pin, dc sweep (start, stop, step), current of the trim points,
-# step (from, to, at), transient (stop, step, largest step)
+# step (from, to, at), transient (stop, step, largest step), model's record (stop, spacing).
+# The model's records run well past the transistors', so that a pole several times too slow
+# still settles within them and reads as a figure rather than an error.
 RANGES = {
     "low": {"bit": 0, "sweep": (50e-9, 2e-6, 150e-9), "trim_at": 500e-9,
-            "step": (100e-9, 1e-6, 2e-6), "record": (17e-6, 10e-9, 20e-9)},
+            "step": (100e-9, 1e-6, 2e-6), "record": (17e-6, 10e-9, 20e-9), "model_record": (32e-6, 5e-9)},
     "high": {"bit": 1, "sweep": (2e-6, 100e-6, 7e-6), "trim_at": 25e-6,
-             "step": (10e-6, 100e-6, 1e-6), "record": (4e-6, 2e-9, 5e-9)},
+             "step": (10e-6, 100e-6, 1e-6), "record": (4e-6, 2e-9, 5e-9), "model_record": (10e-6, 1e-9)},
 }
 
 # model parameter names by range
@@ -42,6 +45,15 @@ PARAMETER = {"low": "LOW", "high": "HIGH"}
 # the pole is integrated with this step, well under the high range's time constant
 TIME_STEP = 1e-9
 SETTLED_TAUS = 40
+STARTED_TAUS = 20
+
+# the held cases read only the settled output, which the pole's update gives exactly at any step,
+# so they take a coarse one, even beside the high range's time constant, to keep the run short
+HELD_TIME_STEP = 50e-9
+
+# compared with the transistors point by point: run mode at the fitted codes and calibration at code 16
+POINTS = tuple(f"run_{name}_{code}" for name in RANGES for code in CODES) + tuple(f"cal_{name}" for name in RANGES)
+ZEROS = tuple(f"zero_{name}" for name in RANGES)
 
 
 def sweep_gain(currents, outputs, offset, skip=COMPARED, margin=EXCLUDED):
@@ -112,11 +124,16 @@ def steps_per_code(weights):
     return steps
 
 
-def trim_dnl(weights_by_range):
-    """Largest distance of a one-code step from the range's mean step, in LSB: (value, range, lower code)."""
+def trim_dnl(outputs_by_range):
+    """Largest distance of a one-code step from the range's mean step, in LSB: (value, range, lower code).
+
+    Each range gives its outputs at the codes 0 to 31 in order.
+    """
     worst = None
-    for name, weights in weights_by_range.items():
-        steps = steps_per_code(weights)
+    for name, outputs in outputs_by_range.items():
+        if len(outputs) != 1 << BITS:
+            raise ValueError(f"the {name} range has outputs at {len(outputs)} codes instead of {1 << BITS}")
+        steps = [later - earlier for earlier, later in zip(outputs, outputs[1:])]
         mean = sum(steps) / len(steps)
         if not mean > 0:
             raise ValueError(f"the {name} range's trim does not rise with the code")
@@ -129,22 +146,94 @@ def trim_dnl(weights_by_range):
     return worst
 
 
-def read_model_output(text):
-    """The settled output that the model's testbench prints, checked against its value five time constants earlier."""
-    values = {}
-    for name in ("early", "settled"):
-        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
-        if len(found) != 1:
-            raise ValueError(f"the model's testbench printed {len(found)} values of {name}")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise ValueError(f"{name} = {found[0]} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise ValueError(f"{name} = {found[0]} is not finite")
-    if abs(values["settled"] - values["early"]) > 1e-9 * abs(values["settled"]):
-        raise ValueError(f"the model had not settled ({values['early']:g} A, then {values['settled']:g} A)")
-    return values["settled"]
+def _pairs(model_outputs, transistor_outputs, names):
+    if not names:
+        raise ValueError("no point to compare")
+    for name in names:
+        for source, outputs in (("the model", model_outputs), ("the transistors", transistor_outputs)):
+            if name not in outputs:
+                raise ValueError(f"no output of {source} at {name}")
+        yield name, model_outputs[name], transistor_outputs[name]
+
+
+def worst_relative_error(model_outputs, transistor_outputs, names):
+    """Largest disagreement of the model with the transistors over the named points, in percent of
+    the transistors' output: (value, name)."""
+    worst = None
+    for name, model_output, transistor_output in _pairs(model_outputs, transistor_outputs, names):
+        if not transistor_output > 0:
+            raise ValueError(f"the transistors' output at {name} is {transistor_output:g} A")
+        error = 100 * abs(model_output / transistor_output - 1)
+        if worst is None or error > worst[0]:
+            worst = (error, name)
+    return worst
+
+
+def worst_absolute_error(model_outputs, transistor_outputs, names):
+    """Largest difference between the model and the transistors over the named points, in A: (value, name)."""
+    worst = None
+    for name, model_output, transistor_output in _pairs(model_outputs, transistor_outputs, names):
+        error = abs(model_output - transistor_output)
+        if worst is None or error > worst[0]:
+            worst = (error, name)
+    return worst
+
+
+def settling_error(model_records, transistor_records):
+    """Largest difference of the model's 1 % settling time from the transistors' over both steps, in
+    percent of the transistors' time: (value, range, model's time, transistors' time)."""
+    worst = None
+    for name, setting in RANGES.items():
+        times = {}
+        for source, records in (("the model", model_records), ("the transistors", transistor_records)):
+            if name not in records:
+                raise ValueError(f"no {name} step record from {source}")
+            times[source] = settling_time(*records[name], setting["step"][2])
+        if not times["the transistors"] > 0:
+            raise ValueError(f"the transistors' {name} step is within the band at once")
+        error = 100 * abs(times["the model"] / times["the transistors"] - 1)
+        if worst is None or error > worst[0]:
+            worst = (error, name, times["the model"], times["the transistors"])
+    return worst
+
+
+def held_cases():
+    """The model's held cases as (name, range, code, calibration, input), named as the fit deck prints them."""
+    cases = [("compared", "low", NOMINAL, 0, COMPARED)]
+    for name, setting in RANGES.items():
+        cases.append((f"zero_{name}", name, NOMINAL, 0, 0.0))
+        cases.append((f"cal_{name}", name, NOMINAL, 1, setting["trim_at"]))
+        cases += [(f"run_{name}_{code}", name, code, 0, setting["trim_at"]) for code in range(1 << BITS)]
+    return cases
+
+
+def read_model_outputs(text, names):
+    """The settled outputs that the model's testbench prints, each checked against its value five time
+    constants earlier."""
+    outputs = {}
+    for name in names:
+        values = {}
+        for stage in ("early", "settled"):
+            found = re.findall(rf"(?m)^{stage} {re.escape(name)} = (\S+)\s*$", text)
+            if len(found) != 1:
+                raise ValueError(f"the model's testbench printed {len(found)} {stage} values at {name}")
+            try:
+                values[stage] = float(found[0])
+            except ValueError:
+                raise ValueError(f"{stage} {name} = {found[0]} is not a number") from None
+            if not math.isfinite(values[stage]):
+                raise ValueError(f"{stage} {name} = {found[0]} is not finite")
+        if abs(values["settled"] - values["early"]) > 1e-9 * abs(values["settled"]):
+            raise ValueError(f"the model had not settled at {name} ({values['early']:g} A, then {values['settled']:g} A)")
+        outputs[name] = values["settled"]
+    return outputs
+
+
+def read_record(path):
+    record = read_table(path)
+    if "time" not in record or "iout" not in record:
+        raise ValueError(f"{path} lacks its time or output column")
+    return record["time"], record["iout"]
 
 
 def verilog_parameters(fitted, corner):
@@ -260,30 +349,92 @@ def step_deck(signoff_header, netlist):
     return "\n".join(lines)
 
 
-def model_testbench(tau):
-    settle_ns = 1e9 * SETTLED_TAUS * tau
-    tail_ns = 1e9 * 5 * tau
+def held_module():
+    return f"""module held_case #(
+    parameter real CURRENT = 0.0,
+    parameter bit HIGH = 1'b0,
+    parameter bit [4:0] CODE = 5'd{NOMINAL},
+    parameter bit CALIBRATING = 1'b0
+);
+  real iin = CURRENT;
+  logic range = HIGH;
+  logic [4:0] trim = CODE;
+  logic cal = CALIBRATING;
+  real iout;
+
+  wacrssi_model #(`WACRSSI_MODEL_PARAMETERS, .TIME_STEP({HELD_TIME_STEP:.6e})) dut (.*);
+endmodule
+"""
+
+
+def record_block(name, setting, start_ns):
+    start, final, at = setting["step"]
+    stop, spacing = setting["model_record"]
+    return f"""
+        // {name} range step
+        record = $fopen("model_record_{name}.txt", "w");
+        iin = {start:.6e};
+        range = 1'b{setting['bit']};
+        #({start_ns:.3f});
+        $fdisplay(record, " time iout");
+        for (index = 0; index <= {round(stop / spacing)}; index++) begin
+          if (index == {round(at / spacing)}) iin = {final:.6e};
+          $fdisplay(record, " %.9e %.12e", index * {spacing:.6e}, iout);
+          #({1e9 * spacing:.3f});
+        end
+        $fclose(record);
+"""
+
+
+def model_testbench(fitted):
+    slowest = max(range_fit["tau"] for range_fit in fitted.values())
+
+    # inputs change and outputs are read half a step away from the model's updates, so that no
+    # read races an update
+    held_ns = 1e9 * HELD_TIME_STEP
+    early_ns = held_ns * (math.ceil(SETTLED_TAUS * slowest / HELD_TIME_STEP) + 0.5)
+    tail_ns = held_ns * math.ceil(5 * slowest / HELD_TIME_STEP)
+    start_ns = 1e9 * TIME_STEP * math.ceil(STARTED_TAUS * slowest / TIME_STEP)
+
+    instances, early, settled = [], [], []
+    for name, range_name, code, calibrating, current in held_cases():
+        instances.append(f"  held_case #(.CURRENT({current:.6e}), .HIGH(1'b{RANGES[range_name]['bit']}), "
+                         f".CODE(5'd{code}), .CALIBRATING(1'b{calibrating})) {name} ();")
+        early.append(f'        $display("early {name} = %.12e", {name}.iout);')
+        settled.append(f'        $display("settled {name} = %.12e", {name}.iout);')
+    steps = "".join(record_block(name, setting, start_ns) for name, setting in RANGES.items())
+    newline = "\n"
     return f"""`timescale 1ns / 1ps
 `include "model_parameters.svh"
 
+{held_module()}
 module model_tb;
   real iin;
   real iout;
   logic range;
   logic [4:0] trim;
   logic cal;
+  integer record;
+  integer index;
 
   wacrssi_model #(`WACRSSI_MODEL_PARAMETERS, .TIME_STEP({TIME_STEP:.6e})) dut (.*);
 
+{newline.join(instances)}
+
   initial begin
-    iin = {COMPARED:.6e};
-    range = 1'b0;
     trim = 5'd{NOMINAL};
     cal = 1'b0;
-    #({settle_ns:.3f});
-    $display("early = %.12e", iout);
-    #({tail_ns:.3f});
-    $display("settled = %.12e", iout);
+    fork
+      begin
+        #({early_ns:.3f});
+{newline.join(early)}
+        #({tail_ns:.3f});
+{newline.join(settled)}
+      end
+      begin
+        #({0.5e9 * TIME_STEP:.3f});
+{steps}      end
+    join
     $finish;
   end
 endmodule
@@ -308,56 +459,79 @@ def simulate(folder, name, deck):
 
 
 def run_model(folder, fitted, corner):
+    """The model's settled outputs at every held case and its records of both steps."""
     with open(os.path.join(folder, "model_parameters.svh"), "w") as handle:
         handle.write(verilog_parameters(fitted, corner))
     bench = os.path.join(folder, "model_tb.sv")
     with open(bench, "w") as handle:
-        handle.write(model_testbench(fitted["low"]["tau"]))
+        handle.write(model_testbench(fitted))
+    for name in RANGES:
+        path = os.path.join(folder, f"model_record_{name}.txt")
+        if os.path.exists(path):
+            os.unlink(path)
+
     compiled = os.path.join(folder, "model_tb.vvp")
     steps = [["iverilog", "-g2012", "-I", folder, "-o", compiled, MODEL, bench], ["vvp", "-n", compiled]]
-    for command in steps:
-        done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        with open(os.path.join(folder, "model_tb.log"), "a") as log:
+    with open(os.path.join(folder, "model_tb.log"), "w") as log:
+        for command in steps:
+            done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
             log.write(done.stdout)
-        if done.returncode != 0:
-            raise RuntimeError(f"{command[0]} stopped with exit code {done.returncode}: {done.stdout.strip()[-300:]}")
-    return read_model_output(done.stdout)
+            if done.returncode != 0:
+                raise RuntimeError(f"{command[0]} stopped with exit code {done.returncode}: {done.stdout.strip()[-300:]}")
+
+    outputs = read_model_outputs(done.stdout, [case[0] for case in held_cases()])
+    records = {name: read_record(os.path.join(folder, f"model_record_{name}.txt")) for name in RANGES}
+    return outputs, records
 
 
 def fit(folder, fit_log):
+    """The fitted parameters, the transistors' outputs that the fit deck printed and their step records."""
     names = [f"{kind}_{name}" for name in RANGES for kind in ("cal", "zero")]
     names += [f"run_{name}_{code}" for name in RANGES for code in CODES] + ["compared"]
     values = read_log_values(fit_log, names)
-    fitted = {}
+    fitted, records = {}, {}
     for name, setting in RANGES.items():
         sweep = read_table(os.path.join(folder, f"model_sweep_{name}.txt"))
         if "i-sweep" not in sweep or "iout" not in sweep:
             raise ValueError(f"the {name} sweep lacks its input or output column")
         gain = sweep_gain(sweep["i-sweep"], sweep["iout"], values[f"zero_{name}"])
         outputs = {code: values[f"run_{name}_{code}"] for code in CODES}
-        record = read_table(os.path.join(folder, f"model_step_{name}.txt"))
-        if "time" not in record or "iout" not in record:
-            raise ValueError(f"the {name} step lacks its time or output column")
+        records[name] = read_record(os.path.join(folder, f"model_step_{name}.txt"))
         fitted[name] = {
             "gain": gain,
             "weights": bit_weights(outputs),
             "half": half_weight(outputs[NOMINAL], values[f"cal_{name}"]),
             "offset": values[f"zero_{name}"],
-            "tau": first_order_tau(record["time"], record["iout"], setting["step"][2]),
+            "tau": first_order_tau(*records[name], setting["step"][2]),
         }
-    return fitted, values["compared"]
+    return fitted, values, records
 
 
-def report(fitted, model_output, transistor_output):
+def compare(model_outputs, model_records, transistor_outputs, transistor_records):
+    """The model against the transistors, and its own trim steps."""
+    missing = [case[0] for case in held_cases() if case[0] not in model_outputs]
+    if missing or "compared" not in transistor_outputs:
+        raise ValueError(f"no output at {missing[0] if missing else 'compared'} from {'the model' if missing else 'the transistors'}")
+    if not transistor_outputs["compared"] > 0:
+        raise ValueError(f"the transistors' output at {COMPARED:g} A is {transistor_outputs['compared']:g} A")
+    return {
+        "gain": 100 * abs(model_outputs["compared"] / transistor_outputs["compared"] - 1),
+        "points": worst_relative_error(model_outputs, transistor_outputs, POINTS),
+        "zero": worst_absolute_error(model_outputs, transistor_outputs, ZEROS),
+        "settling": settling_error(model_records, transistor_records),
+        "dnl": trim_dnl({name: [model_outputs[f"run_{name}_{code}"] for code in range(1 << BITS)] for name in RANGES}),
+    }
+
+
+def report(fitted, model_outputs, comparison):
     lines = []
 
     def figure(comment, name, value, digits=5):
         lines.append(f"# {comment}")
         lines.append(f"{name} = {value:.{digits}g}")
 
-    error = 100 * abs(model_output / transistor_output - 1)
-    figure("model against the transistors at 1 uA, low range, code 16, run mode", "gain_error_pct", error, 4)
-    figure("model output over input at that point", "compared_gain_model", model_output / COMPARED, 7)
+    figure("model against the transistors at 1 uA, low range, code 16, run mode", "gain_error_pct", comparison["gain"], 4)
+    figure("model output over input at that point", "compared_gain_model", model_outputs["compared"] / COMPARED, 7)
     for name, range_fit in fitted.items():
         figure(f"model parameter, {name} range gain at code 16, fitted to the dc sweep without the 1 uA point",
                f"gain_{name}", range_fit["gain"], 7)
@@ -369,9 +543,19 @@ def report(fitted, model_output, transistor_output):
         figure(f"model parameter, {name} range output at zero input", f"offset_{name}_na", 1e9 * range_fit["offset"], 4)
         figure(f"model parameter, {name} range time constant, settling to 1 % as the transistors do", f"tau_{name}_us",
                1e6 * range_fit["tau"], 4)
-    dnl, where, code = trim_dnl({name: range_fit["weights"] for name, range_fit in fitted.items()})
-    figure(f"model, from the fitted bit weights: worst step from the mean step ({where} range, code {code} to {code + 1})",
-           "trim_dnl_lsb", dnl, 4)
+
+    dnl, where, code = comparison["dnl"]
+    figure(f"model, from its own outputs at all 32 codes in run mode at 500 nA and 25 uA: worst step from the mean "
+           f"step ({where} range, code {code} to {code + 1})", "trim_dnl_lsb", dnl, 4)
+    error, where = comparison["points"]
+    figure(f"model against the transistors in percent of theirs, worst of run mode at codes 16, 0, 17, 18, 20 and 24 "
+           f"and calibration at code 16, both ranges at 500 nA and 25 uA ({where})", "model_point_error_pct", error, 4)
+    error, where = comparison["zero"]
+    figure(f"model against the transistors at zero input, worst of both ranges ({where})", "model_zero_error_na",
+           1e9 * error, 4)
+    error, where, model_time, transistor_time = comparison["settling"]
+    figure(f"model against the transistors, 1 % settling time of both steps in percent of theirs ({where} range: "
+           f"{1e6 * model_time:.4g} us against {1e6 * transistor_time:.4g} us)", "model_settle_error_pct", error, 4)
     return "\n".join(lines)
 
 
@@ -382,15 +566,16 @@ def main():
     try:
         fit_log = simulate(folder, "model_fit", fit_deck(signoff_header, netlist))
         simulate(folder, "model_step", step_deck(signoff_header, netlist))
-        fitted, transistor_output = fit(folder, fit_log)
-        model_output = run_model(folder, fitted, corner)
+        fitted, transistor_outputs, transistor_records = fit(folder, fit_log)
+        model_outputs, model_records = run_model(folder, fitted, corner)
+        comparison = compare(model_outputs, model_records, transistor_outputs, transistor_records)
     except (RuntimeError, ValueError) as error:
         sys.exit(str(error))
 
     with open(os.path.join(folder, "model.json"), "w") as handle:
         json.dump(parameters_json(fitted, corner), handle, indent=2)
         handle.write("\n")
-    print(report(fitted, model_output, transistor_output))
+    print(report(fitted, model_outputs, comparison))
 
 
 if __name__ == "__main__":

@@ -227,5 +227,8 @@ The defaults are the divider's nominal fractions. The model bench
 simulations of the whole channel: the gain from a DC sweep of each range that
 leaves out the point it is compared at, the bit weights and the half-LSB
 element from outputs at codes that set one bit, the offset at zero input, and
-tau from a step in each range. It prints the parameters it fitted and the
-model's gain error against the transistors at 1 uA in the low range.
+tau from a step in each range. It then runs the model at every fitted point,
+at zero input, through both steps and at all 32 codes of each range. It
+prints the model's gain error at 1 uA, its worst disagreement with the
+transistors at the points, at zero input and in 1 % settling time, and
+trim_dnl from the model's own outputs.

@@ -430,7 +430,10 @@ and testbench mutants of its own. The reviewer ran no sign-off.
      - The model runs through the bench's own cases and is compared with the
        transistors at each, and trim_dnl is taken from its outputs at all 32
        codes.
-     - model bench (see ``benches/model.py``)
+     - rows model_points, model_zero and model_settling, and trim_dnl on the
+       model's outputs (swapped poles read 760 %, the half element left out
+       0.25 %, a weight on the wrong bit 0.51 %, all run once on copies of
+       the model)
    * - 36
      - No gating row saw a slip in the half-LSB element, which moves every
        trimmed result by half an LSB (0.25 %) and leaves trim_dnl unchanged.

@@ -5,6 +5,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
@@ -132,34 +133,50 @@ class FirstOrderTau(unittest.TestCase):
             model.first_order_tau(times, values, 2e-6)
 
 
+def code_outputs(weights):
+    """Outputs at codes 0 to 31 of a trim whose bits add the given weights."""
+    return [sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in range(32)]
+
+
 class StepsAndDnl(unittest.TestCase):
     def test_binary_weights_give_even_steps(self):
         steps = model.steps_per_code([1, 2, 4, 8, 16])
         self.assertEqual(len(steps), 31)
         self.assertTrue(all(abs(step - 1) < 1e-12 for step in steps))
-        self.assertEqual(model.trim_dnl({"low": [1, 2, 4, 8, 16]})[0], 0)
+        self.assertEqual(model.trim_dnl({"low": code_outputs([1, 2, 4, 8, 16])})[0], 0)
 
     def test_wrong_count_fails(self):
         with self.assertRaises(ValueError):
             model.steps_per_code([1, 2, 4, 8])
+        with self.assertRaises(ValueError):
+            model.trim_dnl({"low": code_outputs([1, 2, 4, 8, 16])[:-1]})
 
     def test_short_group(self):
-        dnl, name, code = model.trim_dnl({"low": [1, 2, 4, 8, 16], "high": [2, 4, 8, 16, 31]})
+        dnl, name, code = model.trim_dnl({"low": code_outputs([1, 2, 4, 8, 16]), "high": code_outputs([2, 4, 8, 16, 31])})
         self.assertAlmostEqual(dnl, 1 - 31 / 61, places=12)
         self.assertEqual((name, code), ("high", 15))
 
+    def test_offset_and_scale_do_not_count(self):
+        outputs = [5e-7 * (1 + 0.01 * output) + 2e-10 for output in code_outputs([2, 4, 8, 16, 31])]
+        self.assertAlmostEqual(model.trim_dnl({"high": outputs})[0], 1 - 31 / 61, places=9)
+
     def test_doubled_bit(self):
-        dnl, name, code = model.trim_dnl({"low": [1, 2, 4, 16, 16]})
+        dnl, name, code = model.trim_dnl({"low": code_outputs([1, 2, 4, 16, 16])})
         self.assertAlmostEqual(dnl, 7 * 31 / 39 + 1, places=12)
         self.assertEqual(code, 15)
 
     def test_swapped_sign_of_a_bit(self):
-        dnl, _, code = model.trim_dnl({"low": [1, 2, -4, 8, 16]})
+        dnl, _, code = model.trim_dnl({"low": code_outputs([1, 2, -4, 8, 16])})
         self.assertAlmostEqual(dnl, 9 * 31 / 23 - 1, places=12)
         self.assertEqual(code, 7)
 
+    def test_weight_on_the_wrong_bit(self):
+        dnl, _, code = model.trim_dnl({"low": code_outputs([2, 1, 4, 8, 16])})
+        self.assertAlmostEqual(dnl, 2, places=12)
+        self.assertEqual(code, 1)
+
     def test_worst_range_in_both_orders(self):
-        short, long = [2, 4, 8, 16, 31], [1, 2, 4, 8, 17]
+        short, long = code_outputs([2, 4, 8, 16, 31]), code_outputs([1, 2, 4, 8, 17])
         for ranges in ({"low": short, "high": long}, {"high": long, "low": short}):
             dnl, name, code = model.trim_dnl(ranges)
             self.assertAlmostEqual(dnl, 2 * 31 / 32 - 1, places=12)
@@ -169,32 +186,155 @@ class StepsAndDnl(unittest.TestCase):
 
     def test_falling_trim_fails(self):
         with self.assertRaises(ValueError):
-            model.trim_dnl({"low": [-1, -2, -4, -8, -16]})
+            model.trim_dnl({"low": code_outputs([-1, -2, -4, -8, -16])})
         with self.assertRaises(ValueError):
             model.trim_dnl({})
 
 
-class ReadModelOutput(unittest.TestCase):
-    def test_settled_value(self):
-        text = "VCD info\nearly = 1.001450000000e-06\nsettled = 1.001450000000e-06\nmodel_tb.sv:20: $finish called\n"
-        self.assertEqual(model.read_model_output(text), 1.00145e-06)
+class ReadModelOutputs(unittest.TestCase):
+    def test_settled_values(self):
+        text = ("VCD info\nearly compared = 1.001450000000e-06\nearly zero_low = 1.5e-10\n"
+                "settled compared = 1.001450000000e-06\nsettled zero_low = 1.5e-10\nmodel_tb.sv:20: $finish called\n")
+        self.assertEqual(model.read_model_outputs(text, ["compared", "zero_low"]), {"compared": 1.00145e-06, "zero_low": 1.5e-10})
 
     def test_missing_value_fails(self):
         with self.assertRaises(ValueError):
-            model.read_model_output("early = 1.0e-06\n")
+            model.read_model_outputs("early compared = 1.0e-06\n", ["compared"])
+        with self.assertRaises(ValueError):
+            model.read_model_outputs("early compared = 1.0e-06\nsettled compared = 1.0e-06\n", ["compared", "cal_low"])
 
     def test_garbled_value_fails(self):
-        for value in ("1.0e-0x6", "nan", "inf"):
+        for value in ("1.0e-0x6", "nan", "inf", ""):
             with self.assertRaises(ValueError):
-                model.read_model_output(f"early = 1.0e-06\nsettled = {value}\n")
+                model.read_model_outputs(f"early compared = 1.0e-06\nsettled compared = {value}\n", ["compared"])
 
     def test_unsettled_fails(self):
         with self.assertRaises(ValueError):
-            model.read_model_output("early = 0.99e-06\nsettled = 1.0e-06\n")
+            model.read_model_outputs("early compared = 0.99e-06\nsettled compared = 1.0e-06\n", ["compared"])
 
     def test_repeated_value_fails(self):
+        text = "early compared = 1.0e-06\nsettled compared = 1.0e-06\nsettled compared = 1.0e-06\n"
         with self.assertRaises(ValueError):
-            model.read_model_output("early = 1.0e-06\nsettled = 1.0e-06\nsettled = 1.0e-06\n")
+            model.read_model_outputs(text, ["compared"])
+
+    def test_name_is_whole(self):
+        text = "early run_low_1 = 1.0e-06\nsettled run_low_1 = 1.0e-06\n"
+        with self.assertRaises(ValueError):
+            model.read_model_outputs(text.replace("run_low_1 ", "run_low_16 "), ["run_low_1"])
+        self.assertEqual(model.read_model_outputs(text, ["run_low_1"]), {"run_low_1": 1e-06})
+
+
+class ReadRecord(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+        self.path = os.path.join(self.folder, "model_record_low.txt")
+
+    def write(self, text):
+        with open(self.path, "w") as handle:
+            handle.write(text)
+
+    def test_columns(self):
+        self.write(" time iout\n 0.0 1.0e-07\n 5.0e-09 1.1e-07\n")
+        self.assertEqual(model.read_record(self.path), ([0.0, 5e-09], [1e-07, 1.1e-07]))
+
+    def test_garbled_record_fails(self):
+        for text in (" time iout\n 0.0 nan\n", " time iout\n 0.0 1.0e-07\n 5.0e-09\n", " time vout\n 0.0 1.0e-07\n",
+                     " time iout\n", ""):
+            self.write(text)
+            with self.assertRaises(ValueError):
+                model.read_record(self.path)
+
+    def test_missing_record_fails(self):
+        with self.assertRaises(ValueError):
+            model.read_record(self.path)
+
+
+class WorstError(unittest.TestCase):
+    transistors = {"run_low_16": 500e-9, "run_low_0": 461e-9, "cal_high": 498e-9, "zero_low": 1.9e-10, "zero_high": 4e-12}
+
+    def test_relative_known_answer(self):
+        outputs = {"run_low_16": 500.5e-9, "run_low_0": 461e-9, "cal_high": 498e-9}
+        error, name = model.worst_relative_error(outputs, self.transistors, ["run_low_16", "run_low_0", "cal_high"])
+        self.assertAlmostEqual(error, 0.1, places=9)
+        self.assertEqual(name, "run_low_16")
+
+    def test_relative_low_counts_as_high(self):
+        outputs = {"run_low_16": 499.5e-9, "cal_high": 498e-9}
+        self.assertAlmostEqual(model.worst_relative_error(outputs, self.transistors, ["run_low_16", "cal_high"])[0], 0.1, places=9)
+
+    def test_relative_worst_in_both_orders(self):
+        outputs = {"run_low_16": 500.5e-9, "run_low_0": 461e-9, "cal_high": 496.755e-9}
+        for names in (["run_low_16", "run_low_0", "cal_high"], ["cal_high", "run_low_0", "run_low_16"]):
+            error, name = model.worst_relative_error(outputs, self.transistors, names)
+            self.assertAlmostEqual(error, 0.25, places=9)
+            self.assertEqual(name, "cal_high")
+        outputs["run_low_16"] = 502e-9
+        for names in (["run_low_16", "cal_high"], ["cal_high", "run_low_16"]):
+            self.assertEqual(model.worst_relative_error(outputs, self.transistors, names)[1], "run_low_16")
+
+    def test_relative_fails(self):
+        outputs = {"run_low_16": 500e-9, "zero_low": 1.9e-10}
+        with self.assertRaises(ValueError):
+            model.worst_relative_error(outputs, self.transistors, ["run_low_16", "run_low_0"])
+        with self.assertRaises(ValueError):
+            model.worst_relative_error(outputs, {"run_low_16": 0.0}, ["run_low_16"])
+        with self.assertRaises(ValueError):
+            model.worst_relative_error(outputs, self.transistors, [])
+
+    def test_absolute_known_answer_in_both_orders(self):
+        outputs = {"zero_low": 1.9e-10 - 2e-12, "zero_high": 4e-12 + 1e-12}
+        for names in (["zero_low", "zero_high"], ["zero_high", "zero_low"]):
+            error, name = model.worst_absolute_error(outputs, self.transistors, names)
+            self.assertAlmostEqual(error, 2e-12, delta=1e-20)
+            self.assertEqual(name, "zero_low")
+        outputs["zero_high"] = 7e-12
+        for names in (["zero_low", "zero_high"], ["zero_high", "zero_low"]):
+            self.assertEqual(model.worst_absolute_error(outputs, self.transistors, names)[1], "zero_high")
+
+    def test_absolute_fails(self):
+        with self.assertRaises(ValueError):
+            model.worst_absolute_error({"zero_low": 1.9e-10}, self.transistors, ["zero_low", "zero_high"])
+        with self.assertRaises(ValueError):
+            model.worst_absolute_error({}, self.transistors, [])
+
+
+def step_records(tau_low, tau_high, high_stop=4e-6):
+    return {"low": step_record(100e-9, 1e-6, tau_low, 2e-6, 17e-6),
+            "high": step_record(10e-6, 100e-6, tau_high, 1e-6, high_stop)}
+
+
+class SettlingError(unittest.TestCase):
+    def test_known_answer(self):
+        error, name, model_time, transistor_time = model.settling_error(step_records(0.66e-6, 80e-9), step_records(0.6e-6, 80e-9))
+        self.assertEqual(name, "low")
+        self.assertAlmostEqual(error, 10, delta=0.2)
+        self.assertAlmostEqual(transistor_time / (0.6e-6 * math.log(90)), 1, delta=0.005)
+
+    def test_faster_counts_as_slower(self):
+        error, name, _, _ = model.settling_error(step_records(0.6e-6, 72e-9), step_records(0.6e-6, 80e-9))
+        self.assertEqual(name, "high")
+        self.assertAlmostEqual(error, 10, delta=0.3)
+
+    def test_worst_range_in_both_orders(self):
+        transistors = step_records(0.6e-6, 80e-9)
+        for records in (step_records(0.63e-6, 96e-9), dict(reversed(list(step_records(0.63e-6, 96e-9).items())))):
+            error, name, _, _ = model.settling_error(records, transistors)
+            self.assertEqual(name, "high")
+            self.assertAlmostEqual(error, 20, delta=0.5)
+        self.assertEqual(model.settling_error(step_records(0.72e-6, 84e-9), transistors)[1], "low")
+
+    def test_swapped_poles(self):
+        error, name, _, _ = model.settling_error(step_records(80e-9, 0.6e-6, 10e-6), step_records(0.6e-6, 80e-9))
+        self.assertEqual(name, "high")
+        self.assertAlmostEqual(error, 650, delta=10)
+
+    def test_missing_or_unsettled_record_fails(self):
+        transistors = step_records(0.6e-6, 80e-9)
+        with self.assertRaises(ValueError):
+            model.settling_error({"low": transistors["low"]}, transistors)
+        with self.assertRaises(ValueError):
+            model.settling_error(step_records(0.6e-6, 3e-6), transistors)
 
 
 KNOWN = {
@@ -203,6 +343,11 @@ KNOWN = {
     "high": {"gain": 0.0199, "weights": [2.1 / 405, 4.1 / 405, 8.1 / 405, 16.1 / 405, 32.1 / 405], "half": 1.1 / 405,
              "offset": 3e-11, "tau": 80e-9},
 }
+
+def known_output(range_fit, code, calibrating, current):
+    relative = 1 + sum(((code >> bit & 1) - (16 >> bit & 1)) * weight for bit, weight in enumerate(range_fit["weights"]))
+    return range_fit["gain"] * (relative - calibrating * range_fit["half"]) * current + range_fit["offset"]
+
 
 # the model's gain at a code away from 16 in calibration, high range
 EQUATION_BENCH = """`timescale 1ns / 1ps
@@ -220,9 +365,9 @@ module equation_tb;
     trim = 5'b01011;
     cal = 1'b1;
     #5000;
-    $display("early = %.12e", iout);
+    $display("early equation = %.12e", iout);
     #400;
-    $display("settled = %.12e", iout);
+    $display("settled equation = %.12e", iout);
     $finish;
   end
 endmodule
@@ -230,13 +375,44 @@ endmodule
 
 
 class ModelInIcarus(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.mkdtemp()
-        self.addCleanup(shutil.rmtree, self.folder)
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.mkdtemp()
+        cls.outputs, cls.records = model.run_model(cls.folder, KNOWN, "known")
 
-    def test_compared_point(self):
-        output = model.run_model(self.folder, KNOWN, "known")
-        self.assertAlmostEqual(output / (1.01 * 1e-6 + 2e-10), 1, places=9)
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def test_every_held_case(self):
+        cases = model.held_cases()
+        self.assertEqual(len(cases), 69)
+        self.assertEqual(set(self.outputs), {case[0] for case in cases})
+        for name, range_name, code, calibrating, current in cases:
+            expected = known_output(KNOWN[range_name], code, calibrating, current)
+            self.assertAlmostEqual(self.outputs[name] / expected, 1, places=9, msg=name)
+        self.assertAlmostEqual(self.outputs["compared"] / (1.01 * 1e-6 + 2e-10), 1, places=9)
+        self.assertAlmostEqual(self.outputs["cal_low"] / (1.01 * 404 / 405 * 500e-9 + 2e-10), 1, places=9)
+        self.assertEqual(self.outputs["zero_high"], 3e-11)
+
+    def test_cases_cover_the_compared_points(self):
+        names = {case[0] for case in model.held_cases()}
+        self.assertTrue(set(model.POINTS) <= names and set(model.ZEROS) <= names)
+        self.assertEqual(len(model.POINTS), 14)
+        self.assertEqual(set(model.ZEROS), {"zero_low", "zero_high"})
+
+    def test_step_records(self):
+        for name, (start, final, at) in ((name, setting["step"]) for name, setting in model.RANGES.items()):
+            times, values = self.records[name]
+            before, after = (known_output(KNOWN[name], 16, 0, current) for current in (start, final))
+            self.assertAlmostEqual(times[-1], model.RANGES[name]["model_record"][0], delta=1e-12)
+            self.assertAlmostEqual(values[0] / before, 1, places=7)
+            self.assertAlmostEqual(values[-1] / after, 1, places=9)
+            expected = KNOWN[name]["tau"] * math.log((after - before) / (0.01 * after))
+            self.assertAlmostEqual(model.settling_time(times, values, at) / expected, 1, delta=0.005, msg=name)
+
+    def test_records_against_themselves(self):
+        self.assertEqual(model.settling_error(self.records, self.records)[0], 0)
 
     def test_code_and_calibration(self):
         with open(os.path.join(self.folder, "model_parameters.svh"), "w") as handle:
@@ -247,10 +423,41 @@ class ModelInIcarus(unittest.TestCase):
         compiled = os.path.join(self.folder, "equation_tb.vvp")
         subprocess.run(["iverilog", "-g2012", "-I", self.folder, "-o", compiled, model.MODEL, bench], check=True, timeout=60)
         done = subprocess.run(["vvp", "-n", compiled], stdout=subprocess.PIPE, text=True, check=True, timeout=60)
-        weights = KNOWN["high"]["weights"]
-        relative = 1 + weights[0] + weights[1] + weights[3] - weights[4] - KNOWN["high"]["half"]
-        expected = 0.0199 * relative * 40e-6 + 3e-11
-        self.assertAlmostEqual(model.read_model_output(done.stdout) / expected, 1, places=9)
+        expected = known_output(KNOWN["high"], 0b01011, 1, 40e-6)
+        self.assertAlmostEqual(model.read_model_outputs(done.stdout, ["equation"])["equation"] / expected, 1, places=9)
+
+    def test_missing_model_fails(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        with mock.patch.object(model, "MODEL", os.path.join(folder, "absent.sv")):
+            with self.assertRaises(RuntimeError):
+                model.run_model(folder, KNOWN, "known")
+
+
+class Compare(unittest.TestCase):
+    def test_known_channel(self):
+        transistors = {name: known_output(KNOWN[range_name], code, calibrating, current)
+                       for name, range_name, code, calibrating, current in model.held_cases()}
+        outputs = dict(transistors, compared=1.001 * transistors["compared"], cal_high=0.998 * transistors["cal_high"],
+                       zero_low=transistors["zero_low"] + 5e-12)
+        comparison = model.compare(outputs, step_records(0.62e-6, 80e-9), transistors, step_records(0.6e-6, 80e-9))
+        self.assertAlmostEqual(comparison["gain"], 0.1, places=9)
+        self.assertAlmostEqual(comparison["points"][0], 0.2, places=9)
+        self.assertEqual(comparison["points"][1], "cal_high")
+        self.assertAlmostEqual(comparison["zero"][0], 5e-12, delta=1e-20)
+        self.assertEqual(comparison["settling"][1], "low")
+        self.assertAlmostEqual(comparison["settling"][0], 100 * (0.62 / 0.6 - 1), delta=0.2)
+        dnl, name, code = comparison["dnl"]
+        self.assertAlmostEqual(dnl, 1 - 31 / 61, places=6)
+        self.assertEqual((name, code), ("low", 15))
+
+    def test_model_output_missing_fails(self):
+        transistors = {name: known_output(KNOWN[range_name], code, calibrating, current)
+                       for name, range_name, code, calibrating, current in model.held_cases()}
+        outputs = dict(transistors)
+        del outputs["run_low_31"]
+        with self.assertRaises(ValueError):
+            model.compare(outputs, step_records(0.6e-6, 80e-9), transistors, step_records(0.6e-6, 80e-9))
 
 
 class Parameters(unittest.TestCase):
@@ -308,8 +515,11 @@ class FitFromFiles(unittest.TestCase):
 
     def test_known_channel(self):
         log = fit_folder(self.folder, divider_outputs(), divider_outputs((2, 4, 8, 16, 31)), cal=(404 / 405, 406 / 405))
-        fitted, compared = model.fit(self.folder, log)
-        self.assertEqual(compared, 1.0014e-06)
+        fitted, values, records = model.fit(self.folder, log)
+        self.assertEqual(values["compared"], 1.0014e-06)
+        self.assertEqual(values["cal_high"], float(f"{406 / 405 * divider_outputs((2, 4, 8, 16, 31))[16]:.10e}"))
+        self.assertEqual(set(records), {"low", "high"})
+        self.assertEqual(len(records["high"][0]), 6001)
         self.assertAlmostEqual(fitted["low"]["gain"], 1.01, places=6)
         self.assertAlmostEqual(fitted["high"]["gain"], 0.0201, places=8)
         self.assertAlmostEqual(fitted["low"]["weights"][4] / LSB, 16, places=6)
