@@ -57,7 +57,7 @@ channel by `make cal` is recorded in [doc/calibration.rst](doc/calibration.rst).
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone (named "CI"
-in the tables), which took 1,485 s on 8 cores. In every bench of
+in the tables), which took 1,624 s on 8 cores (with `make cal` running beside it). In every bench of
 `signoff/wacrssi.toml` the three core leaves (rgc_input, mirror and
 trim_array) are simulated from their folded Magic extractions and the bias
 cell, comparator and level shifters from their schematics with estimated wire
@@ -99,7 +99,11 @@ do not reach.
 | trim_span_top: codes from code 30 with IREF_CAL at 1.07 uA, both ranges | 1 | 1 | every corner | extracted core, CI, trim_span bench |
 | channel_code_order: codes from 6, 21 and 24 with IREF_CAL mid-step above each | 0 | 0 | tt | extracted core, CI, channel_code bench |
 | trim_step_spread: trim step's distance from its mean, 50 nA to 2 uA | 10 % | 1.42 % | ss_cold | extracted core, CI, trim_step bench |
-| trim_dnl: largest distance of a one-code trim step from the mean step, both ranges, no mismatch | 0.25 LSB | 0.074 LSB | ss_cold | model fitted to the extracted core, CI, model bench |
+| trim_dnl: largest distance of a one-code trim step from the mean step, both ranges, no mismatch | 0.25 LSB | 0.074 LSB | ss_cold | model run at all 32 codes, fitted to the extracted core, CI, model bench |
+| half_element_low, half_element_high: gain given up by the half-LSB element in calibration | 0.4 to 0.6 LSB | 0.516 to 0.533 LSB | ff_hot (highest) | model fitted to the extracted core, CI, model bench |
+| model_points: model against the transistors at the fitted codes and in calibration | 0.1 % | 0.040 % | ss_cold | model and extracted core, CI, model bench |
+| model_zero: model against the transistors at zero input | 0.001 nA | 2e-11 nA | ss_cold | model and extracted core, CI, model bench |
+| model_settling: model's 1 % settling time against the transistors' | 2 % | 0.27 % | tt | model and extracted core, CI, model bench |
 | comparator_high_level: comparator output high, percent of vddd | at least 90 % | 100 % | every corner | extracted core, CI, cmp_level bench |
 | comparator_peak: comparator output peak, percent of vddd | 110 % | 105.9 % | tt | extracted core, CI, cmp_level bench |
 | comparator_low_level | 100 mV | 0.00002 mV | ff_hot | extracted core, CI, cmp_level bench |
