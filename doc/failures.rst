@@ -256,3 +256,14 @@ Traps of the tools
   rules (15 items on this block), which a block without the chip's fill
   cannot meet. ``flow/reports.py`` leaves those rules out by name and counts
   every other one.
+
+The redrawn schematics lost their size notes and broke a fault patch
+--------------------------------------------------------------------
+
+The first redraw of rgc_input, the comparator, the bias cell and the level
+shifter copied each size note with its old coordinates still inside the text,
+so the notes stood where the old drawing had them. The netlists were equal,
+and the slip showed only in CI, where the compensation fault's patch no longer
+matched its context in rgc_input and the fault run stopped. The notes were
+placed again beside their devices, and the patch was made against the new
+drawing and caught loop_phase_margin again (-3.4 deg at tt).
