@@ -136,6 +136,14 @@ def nonlinearity_pct(x, y):
     return 100 * worst_deviation
 
 
+def read_final(path, name="final"):
+    """The one value of an operating point that wrdata wrote under name, beside the plot's scale."""
+    table = read_table(path)
+    if name not in table or len(table[name]) != 1:
+        raise ValueError(f"{path} holds no single value of {name}")
+    return table[name][0]
+
+
 def settling_time(t, y, t_step, tolerance=0.01, final=None):
     if len(t) != len(y) or len(t) < 2:
         raise ValueError("a settling record needs two or more points, as many times as values")

@@ -19,6 +19,13 @@ tran 10n 25u 0 20n
 let iout = -i(vadc)
 wrdata settle_range.txt iout v(in)
 
+* final values from operating points in the end state
+alterparam range0 = 1
+reset
+op
+let final = -i(vadc)
+wrdata settle_range_final.txt final
+
 * 200 us of darkness, then 100 uA in the high range
 alterparam i0 = 100u
 alterparam i1 = 100u
@@ -29,6 +36,11 @@ reset
 tran 10n 215u 0
 let iout = -i(vadc)
 wrdata settle_dark_100u.txt iout v(in)
+
+* the dark current is zero at the start, which is the end state
+op
+let final = -i(vadc)
+wrdata settle_dark_100u_final.txt final
 .endc
 
 .end

@@ -19,6 +19,11 @@ reset
 tran 10n 305u 0
 let iout = -i(vadc)
 wrdata settle_dark_50n.txt iout v(in)
+
+* final value from an operating point; the dark current is zero at the start, which is the end state
+op
+let final = -i(vadc)
+wrdata settle_dark_50n_final.txt final
 .endc
 
 .end

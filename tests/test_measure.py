@@ -188,6 +188,48 @@ class Settling(unittest.TestCase):
         with self.assertRaises(ValueError):
             measure.settling_time(times, values, 30e-6)
 
+    def slow_tail(self):
+        # a fast step to 0.98 and a slow 2 % creep to 1.0, which still moves inside the band at the end
+        times = [index * 1e-8 for index in range(4001)]
+        values = [0.0 if t < 1e-6 else 1.0 - 0.9 * math.exp(-(t - 1e-6) / 0.2e-6) - 0.02 * math.exp(-(t - 1e-6) / 30e-6)
+                  for t in times]
+        return times, values
+
+    def test_drifting_record_uses_the_given_final_value(self):
+        times, values = self.slow_tail()
+        # the creep leaves the 1 % band of 1.0 after 30 us * ln 2; the record's own tail would say about 8 us
+        self.assertAlmostEqual(measure.settling_time(times, values, 1e-6, final=1.0), 30e-6 * math.log(2), delta=0.2e-6)
+        self.assertLess(measure.settling_time(times, values, 1e-6), 10e-6)
+
+    def test_record_far_from_the_given_final_value_fails(self):
+        times, values = self.slow_tail()
+        with self.assertRaises(ValueError):
+            measure.settling_time(times, values, 1e-6, final=1.05)
+
+
+class FinalValue(Files):
+    def test_one_value(self):
+        self.assertEqual(measure.read_final(self.write("final\n 1.25e-06\n")), 1.25e-6)
+
+    def test_beside_the_scale(self):
+        self.assertEqual(measure.read_final(self.write("vdd final\n 3.3 -2.5e-06\n")), -2.5e-6)
+
+    def test_two_rows_fail(self):
+        with self.assertRaises(ValueError):
+            measure.read_final(self.write("final\n 1e-06\n 2e-06\n"))
+
+    def test_other_vector_fails(self):
+        with self.assertRaises(ValueError):
+            measure.read_final(self.write("iout\n 1e-06\n"))
+
+    def test_garbled_and_missing_fail(self):
+        with self.assertRaises(ValueError):
+            measure.read_final(self.write("final\n nan\n"))
+        with self.assertRaises(ValueError):
+            measure.read_final(self.write("final\n 1e-6 x\n"))
+        with self.assertRaises(ValueError):
+            measure.read_final("/nonexistent/final.txt")
+
 
 class PhaseMargin(unittest.TestCase):
     def test_two_pole_loop(self):
