@@ -1460,7 +1460,6 @@ proc draw_mirror {} {
     }
 
     # unit rows of two switched units
-    # An odd unit is left with a half row of its own at the top.
     set full {}
     set queue $switched
     while {[llength $queue] >= 2} {
@@ -1477,13 +1476,29 @@ proc draw_mirror {} {
         set parts [concat $parts [mirror_right [dict get $drain_of $right] $gl_net [expr {$right_ng / 2}] [expr {$right_ng % 2}]]]
         lappend full [list unit $parts [list $left] [list $right]]
     }
-    set half {}
+    # an odd unit split between a half row at each end of the array
+    # The bottom half opens at the west edge and the top half closes at the east edge, so the
+    # two mirror each other through the centre to within one finger.
+    set half_low {}
+    set half_high {}
     if {[llength $queue] == 1} {
         set unit [lindex $queue 0]
         set unit_ng [dict get $devices $unit ng]
-        set parts [mirror_left [dict get $drain_of $unit] $gl_net [expr {$unit_ng / 2}] [expr {$unit_ng % 2}]]
-        lappend parts [list fill vss vss [expr {$core_width - 1 - $unit_ng}]]
-        set half [list half $parts [list $unit] {}]
+        set net [dict get $drain_of $unit]
+        set pairs [expr {$unit_ng / 2}]
+        set low_pairs [expr {$pairs / 2}]
+        set high_pairs [expr {$pairs - $low_pairs}]
+        if {$unit_ng % 2} {
+            set low_parts [list [list single_left $net $gl_net 1] [list pairs $net $gl_net $low_pairs] \
+                [list fill vss vss [expr {$core_width - 2 - 2 * $low_pairs}]]]
+        } else {
+            set low_parts [list [list fill vss vss 1] [list pairs $net $gl_net $low_pairs] \
+                [list fill vss vss [expr {$core_width - 1 - 2 * $low_pairs}]]]
+        }
+        set high_parts [list [list fill vss vss [expr {$core_width - 1 - 2 * $high_pairs}]] \
+            [list pairs $net $gl_net $high_pairs] [list fill vss vss 1]]
+        set half_low [list half $low_parts [list $unit] {}]
+        set half_high [list half $high_parts {} {}]
     }
     set dummy_row [list dummy [list [list fill vss vss $core_width]] {} {}]
 
@@ -1492,6 +1507,7 @@ proc draw_mirror {} {
     set below [lrange $full 0 [expr {[llength $full] / 2 - 1}]]
     set above [lrange $full [expr {[llength $full] / 2}] end]
     set sequence [list [concat $dummy_row mirrored]]
+    if {[llength $half_low] > 0} {lappend sequence [concat $half_low normal]}
     foreach group [list $below $above] side {below above} {
         if {$side eq "above"} {lappend sequence [concat [list core $core_parts {} {}] normal]}
         for {set i 0} {$i < [llength $group]} {incr i} {
@@ -1504,7 +1520,7 @@ proc draw_mirror {} {
             }
         }
     }
-    if {[llength $half] > 0} {lappend sequence [concat $half normal]}
+    if {[llength $half_high] > 0} {lappend sequence [concat $half_high normal]}
     lappend sequence [concat $dummy_row mirrored]
 
     # vertical plan
@@ -1670,7 +1686,9 @@ proc draw_mirror {} {
                 set xa [expr {min($xa, $x_trunk - 0.3)}]
                 set xb [expr {max($xb, $x_trunk + 0.3)}]
                 mirror_cut via2 $x_trunk $ys
-                dict set trunk_bottom $owner [list $x_trunk [expr {$ys - 0.15}]]
+                if {![dict exists $trunk_bottom $owner]} {
+                    dict set trunk_bottom $owner [list $x_trunk [expr {$ys - 0.15}]]
+                }
                 mirror_label $net m2 [expr {$xa + 0.1}] [expr {$ys - 0.15}] [expr {$xa + 0.4}] [expr {$ys + 0.15}]
             }
             mirror_rect m2 $xa [expr {$ys - 0.15}] $xb [expr {$ys + 0.15}]
