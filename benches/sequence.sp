@@ -1,0 +1,87 @@
+supply order: vdd up with vddd at 0 V for 100 us, then vddd, 1 uA in the low range
+.include ../netlist/wacrssi.spice
+.param iin=1u irefcal=1u cpd=2p
+.param tlogic=100u tramp=10u
+
+* supplies
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vlogic vddd 0 pwl(0 0 {tlogic} 0 {tlogic+tramp} {vddd})
+vreference vrefsrc 0 1.5
+rreference vrefsrc vref 1k
+
+* references, photodiode cathode and logic pins on supplies of their own, so that
+* vsupply carries the channel's current alone
+vbenchsupply benchvdd 0 pwl(0 0 {tramp} {vdd})
+xbiasref benchvdd ibiasfeed bench_reference current=1u
+vibias ibiasfeed ibias 0
+xrefcal benchvdd iref_cal bench_reference current={irefcal}
+.include reference.inc
+
+* photodiode
+ipd benchvdd pdanode {iin}
+cpdj benchvdd pdanode {cpd}
+rpdshunt benchvdd pdanode 10g
+rpdseries pdanode in 50
+
+* adc input
+radc out adcin 1k
+cadc out 0 2p
+vadc adcin 0 {vout}
+
+* logic pins: run mode, low range, code 16, so trim4 alone follows vddd
+vtrim4 t4src 0 pwl(0 0 {tlogic} 0 {tlogic+tramp} {vddd})
+rtrim4 t4src trim4 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+rrange range_sel 0 1k
+rcal cal 0 1k
+rstrobe strobe 0 1k
+requalize equalize 0 1k
+ccmpload cmp 0 5f
+
+xdut vdd 0 vddd in vref ibias out iref_cal trim4 trim3 trim2 trim1 trim0 range_sel cal strobe equalize cmp wacrssi
+
+.save i(vsupply) i(vibias) i(vadc) v(vdd)
++ v(xdut.cal_h) v(xdut.range_h) v(xdut.strobe_h) v(xdut.equalize_h)
++ v(xdut.trim_h4) v(xdut.trim_h3) v(xdut.trim_h2) v(xdut.trim_h1) v(xdut.trim_h0)
+* every node starts at zero, as in a power-up
+.tran 20n 220u uic
+
+* the supply current is taken once the bias and the input loop have settled on vdd, and
+* the output's settled value from the record's last 20 us
+.control
+run
+let output = -i(vadc)
+let supply = i(vibias) - i(vsupply)
+meas tran supply_off avg supply from=50u to=100u
+meas tran supply_off_peak max supply from=50u to=100u
+meas tran cal_peak max v(xdut.cal_h) from=10u to=100u
+meas tran range_peak max v(xdut.range_h) from=10u to=100u
+meas tran strobe_peak max v(xdut.strobe_h) from=10u to=100u
+meas tran equalize_peak max v(xdut.equalize_h) from=10u to=100u
+meas tran trim4_peak max v(xdut.trim_h4) from=10u to=100u
+meas tran trim3_peak max v(xdut.trim_h3) from=10u to=100u
+meas tran trim2_peak max v(xdut.trim_h2) from=10u to=100u
+meas tran trim1_peak max v(xdut.trim_h1) from=10u to=100u
+meas tran trim0_peak max v(xdut.trim_h0) from=10u to=100u
+compose line_peaks values range_peak strobe_peak equalize_peak trim4_peak trim3_peak trim2_peak trim1_peak trim0_peak
+meas tran before avg output from=90u to=100u
+meas tran settled avg output from=200u to=220u
+meas tran late_high max output from=150u to=220u
+meas tran late_low min output from=150u to=220u
+let supply_off_ua = 1e6 * supply_off
+let supply_off_peak_ua = 1e6 * supply_off_peak
+let cal_h_peak_pct = 100 * cal_peak / v(vdd)[length(v(vdd)) - 1]
+let true_line_peak_pct = 100 * vecmax(line_peaks) / v(vdd)[length(v(vdd)) - 1]
+let output_before_ua = 1e6 * before
+let output_settled_ua = 1e6 * settled
+let late_above = late_high - settled
+let late_below = settled - late_low
+compose late_errors values late_above late_below
+let late_error_pct = 100 * vecmax(late_errors) / settled
+print supply_off_ua supply_off_peak_ua cal_h_peak_pct true_line_peak_pct
+print output_before_ua output_settled_ua late_error_pct
+.endc
+.end
