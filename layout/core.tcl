@@ -276,6 +276,29 @@ proc core_subckt_ports {} {
     return [subckt_ports [file join $root netlist core.spice] core]
 }
 
+# port -> net of one leaf's instance in core.spice
+proc core_instance_nets {leaf} {
+    global root netlists
+    set handle [open [file join $root netlist core.spice]]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $words 0]] && [lindex $words end] eq $leaf} {
+            set nets [lrange $words 1 end-1]
+            set ports [regexp -all -inline {\S+} [subckt_ports [file join $netlists $leaf.spice] $leaf]]
+            if {[llength $ports] != [llength $nets]} {
+                error "core: the $leaf instance has [llength $nets] nets for [llength $ports] ports"
+            }
+            set map [dict create]
+            foreach port $ports net $nets {dict set map $port $net}
+            return $map
+        }
+    }
+    error "core: core.spice has no instance of $leaf"
+}
+
 # the side of a placed leaf that holds a net
 proc core_side {leaf net} {
     return [dict get [lindex [dict get [dict get $leaf ports] $net] 0] side]
@@ -304,13 +327,25 @@ proc core_pick {leaf net toward {flip 0}} {
 
 # what a leaf next to the mirror straps: its own port and the mirror's for each net, each
 # on the side that faces the other where the leaf has one
-proc core_pairs {leaf mirror place nets} {
+# Ports are paired through the nets that core.spice gives them, so a leaf port may meet a
+# mirror port of another name.
+proc core_pairs {leaf mirror place ports} {
     set toward [dict get $place toward]
     set facing [dict get $place facing]
+    set own_nets [core_instance_nets [dict get $leaf name]]
+    set mirror_nets [core_instance_nets mirror]
     set pairs {}
-    foreach net $nets {
-        set own [dict replace [core_pick $leaf $net $toward [dict get $place flip]] leaf [dict get $leaf name]]
-        set other [dict replace [core_pick $mirror $net $facing] leaf mirror]
+    foreach port $ports {
+        set net [dict get $own_nets $port]
+        set partner ""
+        dict for {mirror_port mirror_net} $mirror_nets {
+            if {$mirror_net eq $net} {set partner $mirror_port}
+        }
+        if {$partner eq ""} {
+            error "core: no mirror port is on $net, which [dict get $leaf name] takes at $port"
+        }
+        set own [dict replace [core_pick $leaf $port $toward [dict get $place flip]] leaf [dict get $leaf name]]
+        set other [dict replace [core_pick $mirror $partner $facing] leaf mirror]
         lappend pairs [list $net $own $other]
     }
     return $pairs
@@ -470,7 +505,12 @@ proc draw_core {} {
     }
     set corridor [dict create]
     set y [expr {$floor - 2.5}]
-    foreach net [lsort -unique [concat {*}[dict values $joined]]] {
+    set joined_nets {}
+    dict for {leaf leaf_ports} $joined {
+        set nets [core_instance_nets $leaf]
+        foreach port $leaf_ports {lappend joined_nets [dict get $nets $port]}
+    }
+    foreach net [lsort -unique $joined_nets] {
         dict set corridor $net $y
         set y [expr {$y - 0.8}]
     }
@@ -1339,9 +1379,17 @@ proc draw_mirror {} {
         error "mirror: no unit has its gate on g"
     }
     set switched [lsearch -all -inline -not -exact $units $always]
+    # each unit's cascode or series device carries its number, and its source is the unit's drain
     set cascodes [dict create]
-    foreach name [lsearch -all -inline -regexp [dict keys $devices] {^Mc\d+$}] {
-        dict set cascodes [lindex [dict get $devices $name nets] 2] $name
+    foreach name $units {
+        set cascode Mc[string range $name 2 end]
+        if {![dict exists $devices $cascode]} {
+            error "mirror: $name has no $cascode"
+        }
+        if {[lindex [dict get $devices $cascode nets] 2] ne [lindex [dict get $devices $name nets] 0]} {
+            error "mirror: the source of $cascode is not the drain of $name"
+        }
+        dict set cascodes $name $cascode
     }
     set output_device Mo
     set tails [lsort -dictionary [lsearch -all -inline -regexp [dict keys $devices] {^Mt\d+$}]]
@@ -1355,8 +1403,12 @@ proc draw_mirror {} {
     foreach name [concat $units [list $output_device]] {
         dict set drain_of $name [lindex [dict get $devices $name nets] 0]
     }
-    set unit_of_drain [dict create]
-    dict for {name net} $drain_of {dict set unit_of_drain $net $name}
+
+    # switched units whose drains are one net reach the switch row through a west trunk
+    set shared_net [dict get $drain_of [lindex $switched 0]]
+    foreach name $switched {
+        if {[dict get $drain_of $name] ne $shared_net} {set shared_net ""}
+    }
     set g_net [lindex [dict get $devices $always nets] 1]
     set gl_net [lindex [dict get $devices [lindex $switched 0] nets] 1]
 
@@ -1397,10 +1449,34 @@ proc draw_mirror {} {
     set tail_low_gate [mirror_device_cell mirror_tail_finger_low sg13_hv_nmos $tail_w $tail_l 1 0 1]
     set cells {mirror_unit_finger mirror_unit_plain mirror_unit_dummy mirror_unit_dummy_top
         mirror_cascode_finger mirror_tail_finger mirror_tail_finger_low}
+    # a switch-row device longer than the array is drawn as a block of lines, each its own cell
+    set block_width [expr {(2 + [dict get $devices $always ng] + [dict get $devices $output_device ng]) \
+        * ($unit_l + 2 * $gatecontact)}]
     set kinds [dict create]
+    set blocks [dict create]
     foreach name $switches {
         set device [dict get $devices $name]
         lassign [mirror_finger_size $device] w l ng
+        set device_pitch [expr {$l + 2 * $gatecontact}]
+        if {$ng * $device_pitch > $block_width} {
+            lassign [dict get $device nets] drain gate source
+            if {$gate ne $drain} {
+                error "mirror: $name is drawn as a block, which takes only a diode-connected device"
+            }
+            set per_line [expr {int($block_width / $device_pitch)}]
+            set lines {}
+            for {set left $ng} {$left > 0} {incr left -$per_line} {
+                lappend lines [expr {min($left, $per_line)}]
+            }
+            set line_cells [dict create]
+            foreach count [lsort -unique -integer $lines] {
+                set cell mirror_block_[string tolower $name]_$count
+                dict set line_cells $count [list $cell [mirror_device_cell $cell [dict get $device model] $w $l $count 0 1]]
+                lappend cells $cell
+            }
+            dict set blocks $name [list $lines $line_cells]
+            continue
+        }
         set key [list [dict get $device model] $w $l $ng]
         if {![dict exists $kinds $key]} {
             set cell mirror_switch_[dict size $kinds]
@@ -1498,7 +1574,7 @@ proc draw_mirror {} {
         set high_parts [list [list fill vss vss [expr {$core_width - 1 - 2 * $high_pairs}]] \
             [list pairs $net $gl_net $high_pairs] [list fill vss vss 1]]
         set half_low [list half $low_parts [list $unit] {}]
-        set half_high [list half $high_parts {} {}]
+        set half_high [list half $high_parts {} [list $unit]]
     }
     set dummy_row [list dummy [list [list fill vss vss $core_width]] {} {}]
 
@@ -1562,8 +1638,12 @@ proc draw_mirror {} {
     set right_units {}
     foreach row $sequence {
         lassign $row type parts left right
-        set left_units [concat $left_units $left]
-        set right_units [concat $right_units $right]
+        foreach unit $left {
+            if {$unit ni $left_units && $unit ni $right_units} {lappend left_units $unit}
+        }
+        foreach unit $right {
+            if {$unit ni $left_units && $unit ni $right_units} {lappend right_units $unit}
+        }
     }
     set left_slots {}
     set right_slots {}
@@ -1588,6 +1668,7 @@ proc draw_mirror {} {
     }
     set unit_of_slot [dict create]
     dict for {unit slot} $slot_of {dict set unit_of_slot $slot $unit}
+    set x_shared 3.4
 
     set stripes {}
     set trunk_bottom [dict create]
@@ -1668,26 +1749,44 @@ proc draw_mirror {} {
         }
 
         # drain straps and trunks
+        # A strap serves every unit of the row on its net and reaches each one's trunk.
+        set row_units [concat $left $right]
+        if {$type eq "core"} {set row_units [list $always $output_device]}
         dict for {net xs} $drains {
             set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
             set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
             set ys [expr {$origin + $sign * ($net eq $lower ? $lower_strap : $strap)}]
-            set owner [dict get $unit_of_drain $net]
+            set owners {}
+            foreach unit $row_units {
+                if {[dict get $drain_of $unit] eq $net} {lappend owners $unit}
+            }
             if {$net eq $lower} {
-                set xb $x_east
-                mirror_label $net m2 [expr {$xb - 0.3}] [expr {$ys - 0.15}] $xb [expr {$ys + 0.15}] 1
+                # reaches the east edge once the switch row has set it
+                set lower_strap_y $ys
+                set xb [expr {$x_array + $width + 0.15}]
             } else {
-                if {$owner in $left} {
-                    set xb [expr {$x_mid - 0.15}]
-                } elseif {$owner in $right} {
-                    set xa [expr {$x_mid + 0.15}]
+                if {[llength $owners] == 1} {
+                    if {$owners in $left && $owners ni $right} {
+                        set xb [expr {$x_mid - 0.15}]
+                    } elseif {$owners in $right && $owners ni $left} {
+                        set xa [expr {$x_mid + 0.15}]
+                    }
                 }
-                set x_trunk [expr {$x_cascode + ([dict get $slot_of $owner] * $cascode_ng + $cascode_ng / 2) * $cascode_pitch}]
-                set xa [expr {min($xa, $x_trunk - 0.3)}]
-                set xb [expr {max($xb, $x_trunk + 0.3)}]
-                mirror_cut via2 $x_trunk $ys
-                if {![dict exists $trunk_bottom $owner]} {
-                    dict set trunk_bottom $owner [list $x_trunk [expr {$ys - 0.15}]]
+                foreach owner $owners {
+                    set x_trunk [expr {$x_cascode + ([dict get $slot_of $owner] * $cascode_ng + $cascode_ng / 2) * $cascode_pitch}]
+                    set xa [expr {min($xa, $x_trunk - 0.3)}]
+                    set xb [expr {max($xb, $x_trunk + 0.3)}]
+                    mirror_cut via2 $x_trunk $ys
+                    if {![dict exists $trunk_bottom $owner]} {
+                        dict set trunk_bottom $owner [list $x_trunk [expr {$ys - 0.15}]]
+                    }
+                }
+                if {$net eq $shared_net} {
+                    set xa [expr {$x_shared - 0.15}]
+                    mirror_cut via2 $x_shared $ys
+                    if {![dict exists $trunk_bottom west_shared]} {
+                        dict set trunk_bottom west_shared [expr {$ys - 0.15}]
+                    }
                 }
                 mirror_label $net m2 [expr {$xa + 0.1}] [expr {$ys - 0.15}] [expr {$xa + 0.4}] [expr {$ys + 0.15}]
             }
@@ -1780,11 +1879,11 @@ proc draw_mirror {} {
     set segments {}
     for {set slot 0} {$slot < $cascode_count} {incr slot} {
         set unit [dict get $unit_of_slot $slot]
-        set cascode [dict get $cascodes [dict get $drain_of $unit]]
+        set cascode [dict get $cascodes $unit]
         set gate [lindex [dict get $devices $cascode nets] 1]
         set first [expr {$slot * $cascode_ng}]
         set xa [expr {$x_cascode + $first * $cascode_pitch}]
-        mirror_rect m2 [expr {$xa + $cascode_pitch - 0.15}] [expr {$source_strap - 0.15}] [expr {$xa + ($cascode_ng - 1) * $cascode_pitch + 0.15}] [expr {$source_strap + 0.15}]
+        mirror_rect m2 [expr {$xa + $cascode_pitch - 0.15}] [expr {$source_strap - 0.25}] [expr {$xa + ($cascode_ng - 1) * $cascode_pitch + 0.15}] [expr {$source_strap + 0.25}]
         lassign [dict get $trunk_bottom $unit] x_trunk y_end
         mirror_cut via2 $x_trunk $source_strap
         mirror_rect m3 [expr {$x_trunk - 0.15}] $y_end [expr {$x_trunk + 0.15}] [expr {$source_strap + 0.15}]
@@ -1812,15 +1911,23 @@ proc draw_mirror {} {
     set x [expr {$x_gl + 2.0}]
     set tallest 0
     set well_bulk {}
+    set ties {}
     foreach name [concat $order $wells] {
         set device [dict get $devices $name]
         lassign [mirror_finger_size $device] w l ng
+        set device_pitch [expr {$l + 2 * $gatecontact}]
+        if {[dict exists $blocks $name]} continue
         lassign [dict get $kinds [list [dict get $device model] $w $l $ng]] cell gatebox
         set tallest [expr {max($tallest, $w)}]
-        set device_pitch [expr {$l + 2 * $gatecontact}]
-        if {$name eq [lindex $wells 0]} {
-            set x [expr {$x + 2.5}]
-            set well_low [expr {$x - 0.75 - 0.62}]
+
+        # an n-well tie before every pmos keeps each within the latch-up distance of one
+        if {$name in $wells} {
+            if {$name eq [lindex $wells 0]} {
+                set x [expr {$x + 2.5}]
+                set well_low [expr {$x - 0.62}]
+            }
+            lappend ties [expr {$x + 0.5}]
+            set x [expr {$x + 1.5}]
         }
         set x0 [expr {$x + 0.75}]
         mirror_place $cell $gatebox [expr {$x0 + $ng * $device_pitch / 2.0}] $y
@@ -1835,20 +1942,37 @@ proc draw_mirror {} {
         set x [expr {$x0 + $ng * $device_pitch + 0.75}]
     }
     if {[llength $wells] > 0} {
-        # n-well tie
-        set x_tie [expr {$x + 0.5}]
-        mirror_rect hvnsd $x_tie $y [expr {$x_tie + 0.5}] [expr {$y + 1.0}]
-        mirror_rect hvnsc [expr {$x_tie + 0.17}] [expr {$y + 0.1}] [expr {$x_tie + 0.33}] [expr {$y + 0.9}]
-        mirror_rect m1 [expr {$x_tie + 0.12}] [expr {$y + 0.05}] [expr {$x_tie + 0.38}] [expr {$y + 0.95}]
-        lappend stripes [list $well_bulk [expr {$x_tie + 0.25}] [expr {$y + 0.5}]]
+        lappend ties [expr {$x + 0.5}]
+        foreach x_tie $ties {
+            mirror_rect hvnsd $x_tie $y [expr {$x_tie + 0.5}] [expr {$y + 1.0}]
+            mirror_rect hvnsc [expr {$x_tie + 0.17}] [expr {$y + 0.1}] [expr {$x_tie + 0.33}] [expr {$y + 0.9}]
+            mirror_rect m1 [expr {$x_tie + 0.12}] [expr {$y + 0.05}] [expr {$x_tie + 0.38}] [expr {$y + 0.95}]
+            lappend stripes [list $well_bulk [expr {$x_tie + 0.25}] [expr {$y + 0.5}]]
+        }
         set well_top 1.0
         foreach name $wells {
             set well_top [expr {max($well_top, [lindex [mirror_finger_size [dict get $devices $name]] 0])}]
         }
+        set x_tie [lindex $ties end]
         mirror_rect nwell $well_low [expr {$y - 0.62}] [expr {$x_tie + 0.5 + 0.62}] [expr {$y + $well_top + 0.62}]
         set x [expr {$x_tie + 0.5}]
     }
+
+    # blocks east of every stripe, so that no stripe rises through their straps
+    foreach name [dict keys $blocks] {
+        set device [dict get $devices $name]
+        lassign [mirror_finger_size $device] w l ng
+        set device_pitch [expr {$l + 2 * $gatecontact}]
+        set x_stripes [lmap stripe $stripes {lindex $stripe 1}]
+        set x [expr {max($x + 1.0, [tcl::mathfunc::max {*}$x_stripes] + 1.0)}]
+        lassign [mirror_block $device [dict get $blocks $name] $x $y $device_pitch] x top block_stripes
+        set stripes [concat $stripes $block_stripes]
+        set tallest [expr {max($tallest, $top - $y)}]
+    }
     set switch_east $x
+    set x_east [expr {max($x_east, $switch_east + 1.0)}]
+    mirror_rect m2 [expr {$x_array + $width}] [expr {$lower_strap_y - 0.15}] $x_east [expr {$lower_strap_y + 0.15}]
+    mirror_label [dict get $drain_of $output_device] m2 [expr {$x_east - 0.3}] [expr {$lower_strap_y - 0.15}] $x_east [expr {$lower_strap_y + 0.15}] 1
 
     # substrate tap under the switches
     set tap_y [expr {$y - 1.55}]
@@ -1861,6 +1985,7 @@ proc draw_mirror {} {
     # Each net has one metal3 track, reached by metal2 stripes from the terminals.
     set y_channel [expr {$y + $tallest + 1.45}]
     set nets [list $gl_net vss $g_net]
+    if {$shared_net ne ""} {set nets [linsert $nets 0 $shared_net]}
     foreach stripe $stripes {
         set net [lindex $stripe 0]
         if {$net ni $nets} {lappend nets $net}
@@ -1873,6 +1998,7 @@ proc draw_mirror {} {
         incr index
     }
     set extent [dict create $gl_net $x_gl vss $x_vss $g_net 0]
+    if {$shared_net ne ""} {dict set extent $shared_net $x_shared}
     foreach stripe $stripes {
         lassign $stripe net xs ys
         set y_track [dict get $track $net]
@@ -1899,7 +2025,9 @@ proc draw_mirror {} {
     }
 
     # west trunks up to their tracks
-    foreach {net key x_trunk} [list $gl_net west_gl $x_gl vss west_vss $x_vss $g_net west_g $x_g] {
+    set west [list $gl_net west_gl $x_gl vss west_vss $x_vss $g_net west_g $x_g]
+    if {$shared_net ne ""} {lappend west $shared_net west_shared $x_shared}
+    foreach {net key x_trunk} $west {
         mirror_rect m3 [expr {$x_trunk - 0.15}] [dict get $trunk_bottom $key] [expr {$x_trunk + 0.15}] [expr {[dict get $track $net] + 0.15}]
     }
 
@@ -1919,6 +2047,78 @@ proc draw_mirror {} {
     gds write [file join $output mirror.gds]
     units {*}$savedunits
     if {$drcstate} {drc on}
+}
+
+# a diode-connected device in lines of fingers, gate contacts below each line
+# Sources reach a strap across the middle of each line and drains an m1 riser to a strap above
+# it. Two metal3 buses at the west edge join the lines, the drain bus also taking the gate bars.
+# Returns the east edge, the top and the stripes that take the two nets to the channel.
+proc mirror_block {device block x y pitch} {
+    lassign $block lines line_cells
+    lassign [mirror_finger_size $device] w l
+    lassign [dict get $device nets] drain gate source
+    set x_drain [expr {$x + 0.5}]
+    set x_source [expr {$x + 1.5}]
+    set x0 [expr {$x + 2.5}]
+    set line_pitch [expr {$w + 1.6}]
+    set east $x0
+    set yl $y
+    foreach count $lines {
+        lassign [dict get $line_cells $count] cell gatebox
+        mirror_place $cell $gatebox [expr {$x0 + $count * $pitch / 2.0}] $yl
+        set last_x [expr {$x0 + $count * $pitch}]
+        set east [expr {max($east, $last_x)}]
+
+        # gate bar to the drain bus
+        mirror_rect m1 [expr {$x_drain - 0.15}] [expr {$yl - 0.42}] [expr {$x0 + ($count - 0.5) * $pitch + $l / 2.0 - 0.02}] [expr {$yl - 0.14}]
+        mirror_stack $x_drain [expr {$yl - 0.28}]
+
+        # terminals
+        set y_drain [expr {$yl + $w + 0.55}]
+        set y_source [expr {$yl + $w / 2.0}]
+        set drains {}
+        set sources {}
+        for {set k 0} {$k <= $count} {incr k} {
+            set xt [expr {$x0 + $k * $pitch}]
+            if {$k % 2} {
+                mirror_cut via1 $xt $y_source
+                lappend sources $xt
+            } else {
+                mirror_rect m1 [expr {$xt - 0.13}] [expr {$yl + $w - 0.1}] [expr {$xt + 0.13}] [expr {$y_drain + 0.15}]
+                mirror_cut via1 $xt $y_drain
+                lappend drains $xt
+            }
+        }
+        mirror_rect m2 [expr {$x_drain - 0.15}] [expr {$y_drain - 0.15}] [expr {[lindex $drains end] + 0.15}] [expr {$y_drain + 0.15}]
+        mirror_cut via2 $x_drain $y_drain
+        mirror_rect m2 [expr {$x_source - 0.15}] [expr {$y_source - 0.15}] [expr {[lindex $sources end] + 0.15}] [expr {$y_source + 0.15}]
+        mirror_cut via2 $x_source $y_source
+        if {![info exists first_gate]} {
+            set first_gate [expr {$yl - 0.53}]
+            set first_source [expr {$y_source - 0.15}]
+        }
+        set top_drain $y_drain
+        set top_source $y_source
+        set first_drain [expr {$x0}]
+        set yl [expr {$yl + $line_pitch}]
+    }
+
+    # buses, the source bus rising past the top strap to meet its stripe
+    set y_jog [expr {$top_drain + 0.65}]
+    mirror_rect m3 [expr {$x_drain - 0.15}] $first_gate [expr {$x_drain + 0.15}] [expr {$top_drain + 0.15}]
+    mirror_rect m3 [expr {$x_source - 0.15}] $first_source [expr {$x_source + 0.15}] [expr {$y_jog + 0.25}]
+    mirror_rect m1 [expr {$x_source - 0.15}] [expr {$y_jog - 0.25}] [expr {$x_source + 0.15}] [expr {$y_jog + 0.25}]
+    mirror_cut via2 $x_source $y_jog
+
+    # substrate tap over the top line
+    set y_tap [expr {$y_jog + 0.75}]
+    mirror_rect hvpsd [expr {$x + 1.0}] [expr {$y_tap - 0.15}] [expr {$east + 0.2}] [expr {$y_tap + 0.15}]
+    mirror_rect hvpsc [expr {$x + 1.1}] [expr {$y_tap - 0.08}] [expr {$east + 0.1}] [expr {$y_tap + 0.08}]
+    mirror_rect m1 [expr {$x + 1.0}] [expr {$y_tap - 0.15}] [expr {$east + 0.2}] [expr {$y_tap + 0.15}]
+
+    set stripes [list [list $drain $first_drain $top_drain] [list $source $x_source $y_jog] \
+        [list vss [expr {$east - 0.5}] $y_tap]]
+    return [list [expr {$east + 0.75}] [expr {$y_tap + 0.4}] $stripes]
 }
 
 # drawing helpers, coordinates in um
