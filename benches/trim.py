@@ -1,16 +1,24 @@
+import math
 import os
+import re
 import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from measure import UNSOLVED, gain_error_pct  # noqa: E402
+from measure import UNSOLVED, gain_error_pct, nonlinearity_pct  # noqa: E402
 
 TOP = os.path.join(os.path.dirname(HERE), "netlist", "wacrssi.spice")
 PROBE = "v(xdut.xcmp.stage2)"
 RANGES = (("low", 0, 1e-6, 1.0), ("high", 1, 50e-6, 1 / 50))
 RAMP = (2e-6, 5e-6, 10e-6, 20e-6)
 NOMINAL = 16
+
+# points of each range after the search, and the drift after one calibration at 27 C
+POINTS = {"low": (50e-9, 200e-9, 1e-6, 2e-6), "high": (2e-6, 10e-6, 50e-6, 100e-6)}
+DRIFT_CORNER = "tt"
+DRIFT_TEMPERATURES = (-40, 85)
+POINTS_FILE = "trim_points.txt"
 
 FIXTURE = os.path.join(HERE, "fixture.inc")
 SURROUNDINGS = """
@@ -123,8 +131,63 @@ def equalized_start(label, range_bit, current, previous=(0, 1e-6)):
     return lines
 
 
-def control(threshold, transient=None):
-    """The whole run; transient maps the (range, trial index) pairs that a transient decides to their level."""
+def sweep_table():
+    """(label, first index, last index) of each range on the swept source's table; index 0 is no current."""
+    table, index = [], 1
+    for name, *_ in RANGES:
+        table.append((name, index, index + len(POINTS[name]) - 1))
+        index += len(POINTS[name])
+    return table
+
+
+def sweep_source():
+    """A photocurrent beside ipd that a dc sweep of vsweepindex steps through POINTS; index 0 gives none."""
+    pairs = ["0", "0"]
+    for name, first, _ in sweep_table():
+        for offset, current in enumerate(POINTS[name]):
+            pairs += [str(first + offset), f"{current:.6g}"]
+    return "\n".join([
+        "vsweepindex sweepindex 0 0",
+        f"bsweep vdd pdanode i = pwl(v(sweepindex), {', '.join(pairs)})",
+    ])
+
+
+def sweep_block(label, range_bit, code, temperature, apply):
+    """Control lines of one range's dc sweep at a code, echoed as 'sweep LABEL TEMPERATURE index|out VALUES'."""
+    first, last = next((first, last) for name, first, last in sweep_table() if name == label)
+    return "\n".join([
+        "setplot const",
+        f"let range_level = logic_level * {range_bit}",
+        "alter vrange dc = $&range_level",
+        f"let sweep_code = {code}",
+        apply("sweep_code"),
+        f"echo point {label} sweep",
+        f"dc vsweepindex {first} {last} 1",
+        "let sweep_index = v(sweepindex)",
+        "let sweep_out = -i(vadc)",
+        f"echo sweep {label} {temperature:g} index $&sweep_index",
+        f"echo sweep {label} {temperature:g} out $&sweep_out",
+    ])
+
+
+def sweep_lines(temperature, drift=()):
+    """Run-mode sweeps of both ranges at their codes, at the corner's temperature and then at each of drift."""
+    # the search's 10 Gohm shunts move the output at 50 nA by about -1.7 % and the photodiode's own
+    # shunt by +0.36 %, so the sweeps run with 1 Tohm on every node and the photodiode's shunt opened
+    lines = ["option rshunt=1e12", "alter rpdshunt = 1e15", "alter ipd dc = 0"]
+    for setting in (temperature, *drift):
+        if setting != temperature:
+            lines.append(f"option temp={setting:g}")
+        for name, range_bit, _, _ in RANGES:
+            lines.append(sweep_block(name, range_bit, f"{name}_code", setting, apply_code))
+    return lines
+
+
+def control(threshold, transient=None, sweeps=None):
+    """The whole run; transient maps the (range, trial index) pairs that a transient decides to their level.
+
+    sweeps, when given, is the corner's temperature and the drift temperatures for sweep_lines.
+    """
     transient = transient or {}
     # alter keeps the circuit, so each point starts from the last solution
     lines = [".control", "set noaskquit", "op", "let level_now = v(vddd)", "set level_value = $&level_now",
@@ -138,21 +201,24 @@ def control(threshold, transient=None):
         lines.append("alter vcal dc = 0")
         lines.append(output_block(name, f"{name}_code", apply_code))
         lines.append(output_block(f"{name}_untrimmed", NOMINAL, apply_code))
+    if sweeps is not None:
+        lines += sweep_lines(*sweeps)
     lines += [".endc", ""]
     return "\n".join(lines)
 
 
-def deck(header, netlist, vdd, transient=None, irefcal=1e-6):
+def deck(header, netlist, vdd, transient=None, irefcal=1e-6, sweeps=None):
     return "\n".join([
         "* trim search by operating points",
         f".include {header}",
         f".include {netlist}",
         f".include {TOP}",
         "* a 10 Gohm shunt on every node lets every operating point converge where the summing",
-        "* node rails; it draws at most 0.25 nA, which moves the result by about 2e-4 of itself",
+        "* node rails; summed over the nodes it moves the output at 1 uA by about -0.1 %",
         ".options rshunt=1e10",
         SURROUNDINGS.format(nominal=NOMINAL, fixture=FIXTURE, irefcal=f"{irefcal:.6g}"),
-        control(0.5 * vdd, transient),
+        sweep_source() if sweeps is not None else "",
+        control(0.5 * vdd, transient, sweeps),
         ".end",
         "",
     ])
@@ -201,7 +267,13 @@ def traced_failures(log):
 
 
 def run(folder, header, netlist, vdd, irefcal=1e-6, rounds=4):
-    """Codes and outputs of one sample; a trial whose operating point fails is decided again by a transient.
+    """Codes, outputs and trials of one sample, and the trials that a transient decided."""
+    log, transient = run_log(folder, header, netlist, vdd, irefcal, rounds)
+    return parse(log), transient
+
+
+def run_log(folder, header, netlist, vdd, irefcal=1e-6, rounds=4, sweeps=None):
+    """The log of one sample's run; a trial whose operating point fails is decided again by a transient.
 
     Deciding one trial differently may send the search down another path, so
     the run is repeated with each newly failed trial added, at most rounds times.
@@ -210,7 +282,7 @@ def run(folder, header, netlist, vdd, irefcal=1e-6, rounds=4):
     for attempt in range(rounds):
         path = os.path.join(folder, f"trim{attempt}.sp")
         with open(path, "w") as handle:
-            handle.write(deck(header, netlist, vdd, transient, irefcal))
+            handle.write(deck(header, netlist, vdd, transient, irefcal, sweeps))
         done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", path], cwd=folder,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         log = done.stdout
@@ -220,7 +292,7 @@ def run(folder, header, netlist, vdd, irefcal=1e-6, rounds=4):
             raise RuntimeError(f"ngspice stopped with exit code {done.returncode}, see {folder}/trim{attempt}.log")
         failures = traced_failures(log)
         if not failures:
-            return parse(log), transient
+            return log, transient
         try:
             transient = retried(failures, transient)
         except RuntimeError as error:
@@ -247,28 +319,145 @@ def figures_of(found, outputs, trials, bits=5):
             raise RuntimeError(f"the {name} range gave no code or output")
         if len(trials.get(name, [])) != bits:
             raise RuntimeError(f"the {name} range search ran {len(trials.get(name, []))} trials, not {bits}")
+        if not all(math.isfinite(outputs[key]) for key in (name, f"{name}_untrimmed")):
+            raise RuntimeError(f"the {name} range's output is not a number")
         figures[f"gain_error_{name}_pct"] = abs(gain_error_pct(outputs[name], current, ratio))
         figures[f"untrimmed_{name}_pct"] = gain_error_pct(outputs[f"{name}_untrimmed"], current, ratio)
         figures[f"code_{name}"] = found[name]
     return figures
 
 
+ANALYSIS_TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)")
+
+
+def parse_sweeps(log):
+    """{(label, temperature): {'index': indices, 'out': currents, 'solved_at': temperature}} from the sweep echoes.
+
+    solved_at is the temperature that ngspice last reported before the echo,
+    so a temperature that did not take effect shows up there.
+    """
+    sweeps, solved_at = {}, None
+    for line in log.splitlines():
+        match = ANALYSIS_TEMPERATURE.match(line)
+        if match:
+            try:
+                solved_at = float(match[1])
+            except ValueError:
+                solved_at = None
+            continue
+        words = line.split()
+        if len(words) < 4 or words[0] != "sweep" or words[3] not in ("index", "out"):
+            continue
+        try:
+            key = (words[1], float(words[2]))
+            values = [float(word) for word in words[4:]]
+        except ValueError:
+            continue
+        entry = sweeps.setdefault(key, {})
+        entry[words[3]] = values
+        entry["solved_at"] = solved_at
+    return sweeps
+
+
+def swept_outputs(sweeps, label, temperature):
+    """The outputs of one range's sweep, checked against the points and the temperature that it should have."""
+    where = f"the {label} range's sweep at {temperature:g} C"
+    entry = sweeps.get((label, float(temperature)))
+    if not entry or "index" not in entry or "out" not in entry:
+        raise RuntimeError(f"{where} printed no result")
+    if entry["solved_at"] is None or abs(entry["solved_at"] - temperature) > 0.01:
+        raise RuntimeError(f"{where} was solved at {entry['solved_at']} C")
+    first, last = next((first, last) for name, first, last in sweep_table() if name == label)
+    for kind in ("index", "out"):
+        values = entry[kind]
+        if len(values) != last - first + 1:
+            raise RuntimeError(f"{where} gave {len(values)} {kind} values, not {last - first + 1}")
+        if not all(math.isfinite(value) for value in values):
+            raise RuntimeError(f"{where} gave an {kind} value that is not a number")
+    if entry["index"] != [float(index) for index in range(first, last + 1)]:
+        raise RuntimeError(f"{where} stepped the index through {entry['index']}, not {first} to {last}")
+    return entry["out"]
+
+
+def largest(values):
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise RuntimeError("no finite values to take the largest of")
+    return max(abs(value) for value in values)
+
+
+def sweep_figures(sweeps, temperature, drift=()):
+    """Figures over each whole range at the corner's temperature, the drift at each of drift, and every point.
+
+    The points are (case, label, temperature, input, output, gain error), case
+    being 'trim' at the corner's temperature and 'drift' elsewhere.
+    """
+    errors, points = {}, []
+    for setting in (temperature, *drift):
+        for name, _, _, ratio in RANGES:
+            outputs = swept_outputs(sweeps, name, setting)
+            errors[(name, setting)] = [gain_error_pct(output, current, ratio) for output, current in zip(outputs, POINTS[name])]
+            case = "trim" if setting == temperature else "drift"
+            points += [(case, name, setting, current, output, error)
+                       for current, output, error in zip(POINTS[name], outputs, errors[(name, setting)])]
+
+    figures = {}
+    for name, *_ in RANGES:
+        figures[f"gain_error_range_{name}_pct"] = largest(errors[(name, temperature)])
+        outputs = swept_outputs(sweeps, name, temperature)
+        try:
+            figures[f"deviation_{name}_pct"] = nonlinearity_pct(list(POINTS[name]), outputs)
+        except ValueError as error:
+            raise RuntimeError(f"the {name} range's deviation: {error}") from None
+    if drift:
+        calibration = [errors[(name, setting)][POINTS[name].index(current)]
+                       for name, _, current, _ in RANGES for setting in drift]
+        figures["drift_cal_pct"] = largest(calibration)
+        figures["drift_range_pct"] = largest(error for name, *_ in RANGES for setting in drift for error in errors[(name, setting)])
+    return figures, points
+
+
+def write_points(path, points, codes):
+    with open(path, "w") as handle:
+        handle.write("case range temperature_c code input_a output_a gain_error_pct\n")
+        for case, name, setting, current, output, error in points:
+            handle.write(f"{case} {name} {setting:g} {codes[name]} {current:.6g} {output:.6g} {error:.5f}\n")
+
+
+def drift_temperatures(corner, temperature):
+    """The drift runs only on a part calibrated at 27 C at the typical corner."""
+    return DRIFT_TEMPERATURES if corner == DRIFT_CORNER and temperature == 27 else ()
+
+
+FIGURES = ("gain_error_low_pct", "gain_error_high_pct", "untrimmed_low_pct", "untrimmed_high_pct",
+           "gain_error_range_low_pct", "gain_error_range_high_pct", "deviation_low_pct", "deviation_high_pct")
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    drift = drift_temperatures(corner, temperature)
     try:
-        (found, outputs, trials), transient = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                                  float(os.environ["SIGNOFF_VDD"]))
+        log, transient = run_log(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                 float(os.environ["SIGNOFF_VDD"]), sweeps=(temperature, drift))
+        found, outputs, trials = parse(log)
         figures = figures_of(found, outputs, trials)
-    except RuntimeError as error:
+        swept, points = sweep_figures(parse_sweeps(log), temperature, drift)
+        figures.update(swept)
+        write_points(os.path.join(folder, POINTS_FILE), points, found)
+    except (RuntimeError, OSError) as error:
         sys.exit(str(error))
 
-    for name in ("gain_error_low_pct", "gain_error_high_pct", "untrimmed_low_pct", "untrimmed_high_pct"):
+    for name in FIGURES + (("drift_cal_pct", "drift_range_pct") if drift else ()):
         print(f"{name} = {figures[name]:.4f}")
     for name in ("code_low", "code_high"):
         print(f"{name} = {figures[name]}")
     print(f"transient_trials = {len(transient)}")
     for (label, index), level in sorted(transient.items()):
         print(f"note: trial {index} of the {label} range was decided by a transient of the comparator (level {level})")
+    if corner == DRIFT_CORNER and not drift:
+        print(f"note: no drift figures, since this run calibrated at {temperature:g} C and not at 27 C")
 
 
 if __name__ == "__main__":
