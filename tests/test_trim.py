@@ -1,4 +1,6 @@
+import math
 import os
+import stat
 import subprocess
 import sys
 import tempfile
@@ -8,6 +10,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
 import measure
 import trim
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+BENCH = os.path.join(HERE, "..", "benches", "trim.py")
+CASE_LOG = os.path.join(HERE, "cases", "trim", "tt.log")
 
 # stage2 follows the code, and the output current is 1 + code
 KNOWN_CIRCUIT = """* search bookkeeping on a known circuit
@@ -134,6 +140,244 @@ class ParseLog(unittest.TestCase):
         self.assertTrue(trim.failed_points("Note: transient op started\n"))
         self.assertTrue(trim.failed_points("doAnalyses: iteration limit reached\n"))
         self.assertFalse(trim.failed_points("Note: Starting dynamic gmin stepping\n"))
+
+
+# the photocurrent reaches the output at the code's gain (0.98 + 0.001 code), a fiftieth of it in the
+# high range, plus an offset, all scaled by a resistor whose tc1 makes the temperature visible
+SWEEP_CIRCUIT = """* sweeps on a known circuit
+vdd vdd 0 3.3
+ipd vdd pdanode 1u
+rpdshunt vdd pdanode 10g
+vpd pdanode 0 0
+vtrim4 t4 0 0
+vtrim3 t3 0 0
+vtrim2 t2 0 0
+vtrim1 t1 0 0
+vtrim0 t0 0 0
+vrange r 0 0
+itemp 0 tnode 1m
+rtemp tnode 0 1k tc1=1e-3
+vadc x 0 0
+bout x 0 i = (i(vpd) * (0.98 + 0.001 * (16 * v(t4) + 8 * v(t3) + 4 * v(t2) + 2 * v(t1) + v(t0)) / 1.2)
++ * (1 - 0.98 * v(r) / 1.2) + {offset}) * v(tnode)
+"""
+
+
+def known_output(current, code, range_bit, temperature, offset):
+    gain = (0.98 + 0.001 * code) * (1 / 50 if range_bit else 1)
+    return (current * gain + offset) * (1 + 1e-3 * (temperature - 27))
+
+
+def run_sweeps(codes, temperature, drift, offset=0.0):
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "sweeps.sp")
+        with open(path, "w") as handle:
+            handle.write(SWEEP_CIRCUIT.format(offset=f"{offset:.6g}"))
+            handle.write(trim.sweep_source() + "\n")
+            handle.write(".control\nop\nsetplot const\nlet logic_level = 1.2\n")
+            handle.write("".join(f"let {name}_code = {code}\n" for name, code in codes.items()))
+            if temperature != 27:
+                handle.write(f"option temp={temperature}\n")
+            handle.write("\n".join(trim.sweep_lines(temperature, drift)) + "\n.endc\n.end\n")
+        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=60)
+    return done.stdout
+
+
+class SweepsOnKnownCircuit(unittest.TestCase):
+    def test_each_point_at_its_code_range_and_temperature(self):
+        codes = {"low": 12, "high": 21}
+        log = run_sweeps(codes, 27, (-40, 85), offset=1e-9)
+        self.assertEqual(trim.failed_points(log), [])
+        sweeps = trim.parse_sweeps(log)
+        for setting in (27, -40, 85):
+            for name, range_bit, _, _ in trim.RANGES:
+                outputs = trim.swept_outputs(sweeps, name, setting)
+                for current, output in zip(trim.POINTS[name], outputs):
+                    expected = known_output(current, codes[name], range_bit, setting, 1e-9)
+                    self.assertAlmostEqual(output / expected, 1, delta=2e-5, msg=f"{name} {current} at {setting} C")
+
+    def test_figures_from_the_known_circuit(self):
+        # the offset of 1 nA is a straight line, so it adds to the gain error and not to the deviation
+        log = run_sweeps({"low": 12, "high": 21}, 27, (-40, 85), offset=1e-9)
+        figures, points = trim.sweep_figures(trim.parse_sweeps(log), 27, (-40, 85))
+        self.assertAlmostEqual(figures["gain_error_range_low_pct"], 100 * (0.992 + 1e-9 / 50e-9 - 1), delta=2e-3)
+        self.assertAlmostEqual(figures["gain_error_range_high_pct"], 100 * (1.001 + 50 * 1e-9 / 2e-6 - 1), delta=2e-3)
+        self.assertLess(figures["deviation_low_pct"], 2e-3)
+        self.assertLess(figures["deviation_high_pct"], 2e-3)
+        # the worst drift at the calibration currents is the low range's at -40 C, and over the
+        # ranges the high range's at 2 uA and 85 C, where its offset counts most
+        self.assertAlmostEqual(figures["drift_cal_pct"], 100 * (1 - 0.993 * (1 - 67e-3)), delta=2e-3)
+        self.assertAlmostEqual(figures["drift_range_pct"], 100 * ((1.001 + 50 * 1e-9 / 2e-6) * (1 + 58e-3) - 1), delta=2e-3)
+        self.assertEqual(len(points), 24)
+
+    def test_a_temperature_that_was_not_set_is_caught(self):
+        lines = trim.sweep_lines(27, (-40,))
+        self.assertIn("option temp=-40", lines)
+        log = run_sweeps({"low": 16, "high": 16}, 27, ())
+        sweeps = trim.parse_sweeps(log.replace("sweep low 27", "sweep low -40"))
+        with self.assertRaisesRegex(RuntimeError, "solved at 27"):
+            trim.swept_outputs(sweeps, "low", -40)
+
+    def test_the_sweeps_lift_the_shunts(self):
+        lines = trim.sweep_lines(27)
+        self.assertEqual(lines[:3], ["option rshunt=1e12", "alter rpdshunt = 1e15", "alter ipd dc = 0"])
+        self.assertEqual(sum("option temp" in line for line in lines), 0)
+
+
+def sweep_log(errors, temperatures=(27,), offsets=None):
+    """A log of both ranges' sweeps whose outputs carry the given gain errors in percent, one list per (range, temperature)."""
+    lines = []
+    for setting in temperatures:
+        for name, first, last in trim.sweep_table():
+            ratio = next(ratio for label, _, _, ratio in trim.RANGES if label == name)
+            values = errors.get((name, setting), [0.0] * 4)
+            outputs = [current * ratio * (1 + error / 100) for current, error in zip(trim.POINTS[name], values)]
+            lines += [f"Doing analysis at TEMP = {setting:.6f} and TNOM = 27.000000",
+                      f"sweep {name} {setting} index " + " ".join(str(index) for index in range(first, last + 1)),
+                      f"sweep {name} {setting} out " + " ".join(f"{value:.9g}" for value in outputs)]
+    return "\n".join(lines) + "\n"
+
+
+class FiguresOverRange(unittest.TestCase):
+    KNOWN = [0.6, -0.2, 0.0, 0.3]
+
+    def figures(self, errors, temperatures=(27,), drift=()):
+        return trim.sweep_figures(trim.parse_sweeps(sweep_log(errors, temperatures)), 27, drift)[0]
+
+    def test_known_gain_error_and_deviation(self):
+        # each deviation is from the weighted normal equations, solved in exact fractions
+        figures = self.figures({("low", 27): self.KNOWN, ("high", 27): self.KNOWN})
+        for name, deviation in (("low", 0.331355), ("high", 0.312116)):
+            self.assertAlmostEqual(figures[f"gain_error_range_{name}_pct"], 0.6, delta=1e-5)
+            self.assertAlmostEqual(figures[f"deviation_{name}_pct"], deviation, delta=1e-5)
+
+    def test_the_sign_of_each_error(self):
+        log = sweep_log({("low", 27): self.KNOWN, ("high", 27): [-value for value in self.KNOWN]})
+        _, points = trim.sweep_figures(trim.parse_sweeps(log), 27)
+        low = [point[5] for point in points if point[1] == "low"]
+        high = [point[5] for point in points if point[1] == "high"]
+        for found, wanted in zip(low, self.KNOWN):
+            self.assertAlmostEqual(found, wanted, delta=1e-6)
+        for found, wanted in zip(high, self.KNOWN):
+            self.assertAlmostEqual(found, -wanted, delta=1e-6)
+        self.assertEqual([point[0] for point in points], ["trim"] * 8)
+
+    def test_largest_error_in_either_order(self):
+        for values in ([1.4, 0, 0, -0.9], [-0.9, 0, 0, 1.4], [-1.4, 0, 0, 0.9], [0.9, 0, 0, -1.4]):
+            figures = self.figures({("low", 27): values, ("high", 27): list(reversed(values))})
+            self.assertAlmostEqual(figures["gain_error_range_low_pct"], 1.4, delta=1e-6, msg=values)
+            self.assertAlmostEqual(figures["gain_error_range_high_pct"], 1.4, delta=1e-6, msg=values)
+
+    def test_drift_in_either_order_of_temperature(self):
+        temperatures = (27, -40, 85)
+        for cold, hot in (([2.5, 0, 0.4, 0], [1.0, 0, -0.7, 0]), ([1.0, 0, -0.7, 0], [-2.5, 0, 0.4, 0])):
+            figures = self.figures({("low", -40): cold, ("low", 85): hot}, temperatures, (-40, 85))
+            self.assertAlmostEqual(figures["drift_cal_pct"], 0.7, delta=1e-6)
+            self.assertAlmostEqual(figures["drift_range_pct"], 2.5, delta=1e-6)
+
+    def test_drift_at_the_calibration_currents_only(self):
+        figures = self.figures({("high", 85): [0, 0, -0.55, 1.2]}, (27, -40, 85), (-40, 85))
+        self.assertAlmostEqual(figures["drift_cal_pct"], 0.55, delta=1e-6)
+        self.assertAlmostEqual(figures["drift_range_pct"], 1.2, delta=1e-6)
+        self.assertAlmostEqual(figures["gain_error_range_high_pct"], 0, delta=1e-6)
+
+    def test_no_drift_figures_without_drift(self):
+        self.assertNotIn("drift_cal_pct", self.figures({}))
+
+    def test_missing_or_garbled_sweeps_fail(self):
+        good = sweep_log({}, (27, -40, 85))
+        broken = {
+            "no output line": "\n".join(line for line in good.splitlines() if not line.startswith("sweep high 85 out")),
+            "no sweep at all": "\n".join(line for line in good.splitlines() if "sweep low -40" not in line),
+            "a nan": good.replace("sweep low 27 out 5e-08", "sweep low 27 out nan"),
+            "a short sweep": good.replace("sweep high -40 index 5 6 7 8", "sweep high -40 index 5 6 7"),
+            "a short output": good.replace("sweep low 85 out 5e-08 ", "sweep low 85 out "),
+            "a garbled value": good.replace("sweep low 27 out 5e-08", "sweep low 27 out 5e-08x"),
+            "a wrong index": good.replace("sweep low 27 index 1 2 3 4", "sweep low 27 index 1 2 3 5"),
+            "no temperature": good.replace("Doing analysis at TEMP = -40.000000", "Doing analysis"),
+            "the wrong temperature": good.replace("TEMP = 85.000000", "TEMP = 27.000000"),
+        }
+        self.assertEqual(len(trim.sweep_figures(trim.parse_sweeps(good), 27, (-40, 85))[1]), 24)
+        for what, log in broken.items():
+            self.assertNotEqual(log, good, what)
+            with self.assertRaises(RuntimeError, msg=what):
+                trim.sweep_figures(trim.parse_sweeps(log), 27, (-40, 85))
+
+    def test_drift_only_after_a_27_c_calibration_at_tt(self):
+        self.assertEqual(trim.drift_temperatures("tt", 27.0), (-40, 85))
+        self.assertEqual(trim.drift_temperatures("tt", 85.0), ())
+        self.assertEqual(trim.drift_temperatures("ss_cold", -40.0), ())
+
+    def test_sweep_table_follows_the_points(self):
+        self.assertEqual(trim.sweep_table(), [("low", 1, 4), ("high", 5, 8)])
+        source = trim.sweep_source()
+        self.assertIn("pwl(v(sweepindex), 0, 0, 1, 5e-08, 2, 2e-07, 3, 1e-06, 4, 2e-06, 5, 2e-06, 6, 1e-05, 7, 5e-05, 8, 0.0001)", source)
+
+
+class BenchOnACannedLog(unittest.TestCase):
+    """The bench run whole against an ngspice that prints a stored tt log (extracted core, sample 1)."""
+
+    def run_bench(self, log, corner="tt", temperature="27"):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(subprocess.run, ["rm", "-rf", folder])
+        canned = os.path.join(folder, "canned.log")
+        with open(canned, "w") as handle:
+            handle.write(log)
+        fake = os.path.join(folder, "ngspice")
+        with open(fake, "w") as handle:
+            handle.write(f"#!/bin/sh\ncat {canned}\n")
+        os.chmod(fake, os.stat(fake).st_mode | stat.S_IXUSR)
+        environment = dict(os.environ, PATH=folder + os.pathsep + os.environ["PATH"], SIGNOFF_DIR=folder,
+                           SIGNOFF_CORNER=corner, SIGNOFF_TEMP=temperature, SIGNOFF_VDD="3.3",
+                           SIGNOFF_HEADER=os.path.join(folder, "header.spice"), SIGNOFF_NETLIST=os.path.join(folder, "cells.spice"))
+        done = subprocess.run([sys.executable, BENCH], env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                              text=True, timeout=60)
+        return done, folder
+
+    def canned(self):
+        with open(CASE_LOG) as handle:
+            return handle.read()
+
+    def test_figures_of_the_stored_run(self):
+        done, folder = self.run_bench(self.canned())
+        self.assertEqual(done.returncode, 0, done.stderr)
+        printed = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+        self.assertEqual(printed["gain_error_low_pct"], "0.2320")
+        self.assertEqual(printed["gain_error_range_low_pct"], "1.3006")
+        self.assertEqual(printed["gain_error_range_high_pct"], "0.4312")
+        self.assertEqual(printed["deviation_low_pct"], "0.4542")
+        self.assertEqual(printed["deviation_high_pct"], "0.2150")
+        self.assertEqual(printed["drift_cal_pct"], "0.4400")
+        self.assertEqual(printed["drift_range_pct"], "2.0118")
+        with open(os.path.join(folder, trim.POINTS_FILE)) as handle:
+            rows = handle.read().splitlines()
+        self.assertEqual(rows[0].split(), ["case", "range", "temperature_c", "code", "input_a", "output_a", "gain_error_pct"])
+        self.assertEqual(rows[1].split()[:5], ["trim", "low", "27", "13", "5e-08"])
+        self.assertEqual(rows[8].split()[:5], ["trim", "high", "27", "14", "0.0001"])
+        self.assertEqual(rows[9].split()[:5], ["drift", "low", "-40", "13", "5e-08"])
+        self.assertEqual([row.split()[0] for row in rows[1:]], ["trim"] * 8 + ["drift"] * 16)
+        self.assertEqual(len(rows), 25)
+
+    def test_garbled_logs_fail_and_print_no_figure(self):
+        good = self.canned()
+        broken = {
+            "no sweep output": good.replace("sweep high 27 out", "sweep high 27 outcome"),
+            "a nan": good.replace("sweep low 85 out 5.03838E-08", "sweep low 85 out nan"),
+            "a short sweep": good.replace("sweep low -40 out 5.10059E-08 ", "sweep low -40 out "),
+            "a nan output": good.replace("output low 1.00232E-06", "output low nan"),
+            "no found code": good.replace("found high 14\n", ""),
+        }
+        for what, log in broken.items():
+            self.assertNotEqual(log, good, what)
+            done, _ = self.run_bench(log)
+            self.assertNotEqual(done.returncode, 0, what)
+            self.assertEqual(done.stdout, "", what)
+
+    def test_no_drift_away_from_tt(self):
+        done, _ = self.run_bench(self.canned(), corner="ss_cold")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("gain_error_range_low_pct = 1.3006", done.stdout)
+        self.assertNotIn("drift", done.stdout)
 
 
 if __name__ == "__main__":
