@@ -4,6 +4,8 @@
 The transfer, step and loop plots come from `signoff sim signoff/wacrssi.toml BENCH --corner tt`
 runs that this script starts in build/plots/BENCH, and the trim step plot from the model bench's
 model.json. The calibration trace is the one that `make cal` leaves in build/cal/tt/trace.txt.
+The trimmed gain over each range is drawn from the trim bench's points in a sign-off run folder
+(build/signoff/wacrssi after `signoff run`, or the --out folder of a `signoff sim` of the trim bench).
 """
 
 import argparse
@@ -12,6 +14,7 @@ import glob
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -29,6 +32,11 @@ LOOP_RUN = "tt_cpd_2p"
 SIZE_INCHES = (8, 5)
 DPI = 100
 COLOURS = {"low": "tab:blue", "high": "tab:red"}
+TRIM_POINTS = "trim_points.txt"
+TRIM_COLUMNS = ["case", "range", "temperature_c", "code", "input_a", "output_a", "gain_error_pct"]
+TRIM_CORNERS = ("tt", "ss_cold")
+TRIM_RUN = re.compile(r"^(?P<corner>[a-z0-9_]+?)(?:_vout_(?P<vout>[0-9.]+))?_sample_(?P<sample>\d+)$")
+TRIM_LIMIT = 1.5
 
 
 class PlotError(Exception):
@@ -124,6 +132,73 @@ def read_trace(path):
         if not any(point[1] == range_bit for point in points):
             raise PlotError(f"{path} holds no trial of the {name} range")
     return points
+
+
+def read_trim_points(path):
+    """{'low': (code, [(input_a, gain_error_pct), ...]), 'high': ...} at the run's own temperature, inputs rising."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise PlotError(f"no {path} ({error.strerror})") from None
+    if not lines or lines[0].split() != TRIM_COLUMNS:
+        raise PlotError(f"{path} does not start with the columns {' '.join(TRIM_COLUMNS)}")
+    points = {}
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        where = f"{path}:{number}"
+        if len(words) != len(TRIM_COLUMNS):
+            raise PlotError(f"{where}: {len(words)} columns, not {len(TRIM_COLUMNS)}")
+        case, name = words[0], words[1]
+        if case not in ("trim", "drift") or name not in RANGES:
+            raise PlotError(f"{where}: case must be trim or drift and range low or high, in {line.strip()!r}")
+        try:
+            code, current, error = float(words[3]), float(words[4]), float(words[6])
+        except ValueError:
+            raise PlotError(f"{where}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in (code, current, error)) or code != int(code) \
+                or not 0 <= code <= 31 or current <= 0:
+            raise PlotError(f"{where}: code must be 0 to 31 and the input a positive number, in {line.strip()!r}")
+        if case != "trim":
+            continue
+        found, values = points.setdefault(name, (int(code), []))
+        if int(code) != found:
+            raise PlotError(f"{where}: the {name} range changes its code")
+        values.append((current, error))
+    for name in RANGES:
+        values = points.get(name, (0, []))[1]
+        if len(values) < 2:
+            raise PlotError(f"{path} holds {len(values)} points of the {name} range, not two or more")
+        if any(later[0] <= earlier[0] for earlier, later in zip(values, values[1:])):
+            raise PlotError(f"{path}: the {name} range's inputs do not rise")
+    return points
+
+
+def trim_range_inputs(folder, vout=None):
+    """{corner: (vout, [points of each sample])} for the plotted corners, from the trim runs of a sign-off run folder.
+
+    Each corner's runs at one vout are drawn, the lowest present unless vout is given.
+    """
+    base = os.path.join(folder, "spec", "trim")
+    if not os.path.isdir(base):
+        raise PlotError(f"no {TRIM_POINTS} under {base}, which does not exist")
+    runs = {}
+    for name in sorted(os.listdir(base)):
+        match = TRIM_RUN.match(name)
+        if not match:
+            raise PlotError(f"{base}/{name}: not a trim run folder (CORNER_vout_V_sample_N)")
+        if match["corner"] in TRIM_CORNERS:
+            runs.setdefault(match["corner"], []).append((match["vout"], int(match["sample"]), os.path.join(base, name)))
+    inputs = {}
+    for corner in TRIM_CORNERS:
+        found = runs.get(corner, [])
+        levels = sorted({level for level, _, _ in found if level is not None}, key=float)
+        chosen = vout if vout is not None else (levels[0] if levels else None)
+        samples = sorted((sample, place) for level, sample, place in found if level == chosen)
+        if not samples:
+            raise PlotError(f"no {TRIM_POINTS} of a {corner} run" + (f" at vout {chosen}" if chosen else "") + f" under {base}")
+        inputs[corner] = (chosen, [read_trim_points(os.path.join(place, TRIM_POINTS)) for _, place in samples])
+    return inputs
 
 
 def deviation_pct(current_in, current_out):
@@ -257,6 +332,27 @@ def draw_calibration(points, path):
     save(figure, path)
 
 
+def draw_trim_range(inputs, path):
+    from matplotlib.lines import Line2D
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=SIZE_INCHES, sharey=True)
+    for axis, corner in zip(axes, TRIM_CORNERS):
+        vout, samples = inputs[corner]
+        for points in samples:
+            for name in RANGES:
+                _, values = points[name]
+                axis.semilogx([1e6 * current for current, _ in values], [error for _, error in values],
+                              color=COLOURS[name], alpha=0.6, linewidth=0.8, marker=".", markersize=4)
+        for edge in (-TRIM_LIMIT, TRIM_LIMIT):
+            axis.axhline(edge, color="grey", linestyle=":", linewidth=0.8)
+        where = f", vout {vout} V" if vout else ""
+        axis.set_title(f"{corner}, {len(samples)} samples{where}")
+        axis.set_xlabel("photocurrent (uA)")
+    axes[0].set_ylabel("gain error after trim (%)")
+    axes[0].legend(handles=[Line2D([], [], color=COLOURS[name], marker=".", label=f"{name} range") for name in RANGES])
+    save(figure, path)
+
+
 # plots
 
 def transfer_inputs(out):
@@ -278,6 +374,9 @@ def main(argv=None):
     parser.add_argument("--model", help="model.json (default: the model bench's tt run in --out)")
     parser.add_argument("--trace", default=os.path.join(ROOT, "build", "cal", CORNER, "trace.txt"),
                         help="calibration trace that make cal leaves")
+    parser.add_argument("--trim", default=os.path.join(ROOT, "build", "signoff", "wacrssi"),
+                        help="sign-off run folder holding the trim bench's runs")
+    parser.add_argument("--trim-vout", help="vout of the trim runs to draw (default: the lowest present)")
     parser.add_argument("--doc", default=os.path.join(ROOT, "doc"), help="folder for the PNG files")
     args = parser.parse_args(argv)
 
@@ -297,6 +396,7 @@ def main(argv=None):
         ("plot_loop.png", lambda: loop_inputs(args.out), draw_loop),
         ("plot_trim_step.png", lambda: read_model_steps(args.model or model_file(args.out)), draw_trim_steps),
         ("plot_calibration.png", lambda: read_trace(args.trace), draw_calibration),
+        ("plot_trim_range.png", lambda: trim_range_inputs(args.trim, args.trim_vout), draw_trim_range),
     )
     for name, inputs, draw in plots:
         path = os.path.join(args.doc, name)

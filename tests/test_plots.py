@@ -112,6 +112,85 @@ class Unwrap(unittest.TestCase):
         self.assertGreater(phases[3], -190)
 
 
+class TrimRange(unittest.TestCase):
+    def run_folder(self, runs):
+        out = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, out)
+        for name in runs:
+            folder = os.path.join(out, "spec", "trim", name)
+            os.makedirs(folder)
+            shutil.copy(case("trim_points.txt"), folder)
+        return out
+
+    def garbled(self, old, new, count=1):
+        out = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, out)
+        path = os.path.join(out, "trim_points.txt")
+        with open(case("trim_points.txt")) as handle:
+            text = handle.read()
+        self.assertIn(old, text)
+        with open(path, "w") as handle:
+            handle.write(text.replace(old, new, count))
+        return path
+
+    def test_known_points_at_the_run_temperature(self):
+        points = plots.read_trim_points(case("trim_points.txt"))
+        self.assertEqual(points["low"][0], 13)
+        self.assertEqual(points["high"][0], 14)
+        self.assertEqual(points["low"][1], [(5e-08, 1.3006), (2e-07, 1.002), (1e-06, 0.309), (2e-06, -0.0505)])
+        self.assertEqual(points["high"][1][-1], (1e-04, -0.2075))
+        self.assertEqual(len(points["high"][1]), 4)
+
+    def test_runs_of_each_corner_at_one_vout(self):
+        out = self.run_folder(["tt_vout_1.3_sample_1", "tt_vout_1.3_sample_2", "tt_vout_1.7_sample_1",
+                               "ss_cold_vout_1.3_sample_1", "ff_hot_vout_1.3_sample_1"])
+        inputs = plots.trim_range_inputs(out)
+        self.assertEqual(sorted(inputs), ["ss_cold", "tt"])
+        self.assertEqual(inputs["tt"][0], "1.3")
+        self.assertEqual(len(inputs["tt"][1]), 2)
+        self.assertEqual(len(inputs["ss_cold"][1]), 1)
+        with self.assertRaisesRegex(plots.PlotError, "ss_cold run at vout 1.7"):
+            plots.trim_range_inputs(out, "1.7")
+
+    def test_a_missing_corner_fails(self):
+        out = self.run_folder(["tt_vout_1.3_sample_1"])
+        with self.assertRaisesRegex(plots.PlotError, "ss_cold"):
+            plots.trim_range_inputs(out)
+
+    def test_a_run_without_its_points_fails(self):
+        out = self.run_folder(["tt_vout_1.3_sample_1", "ss_cold_vout_1.3_sample_1"])
+        os.makedirs(os.path.join(out, "spec", "trim", "ss_cold_vout_1.3_sample_2"))
+        with self.assertRaisesRegex(plots.PlotError, "ss_cold_vout_1.3_sample_2/trim_points.txt"):
+            plots.trim_range_inputs(out)
+
+    def test_no_run_folder_names_the_points_file(self):
+        with self.assertRaisesRegex(plots.PlotError, "trim_points.txt"):
+            plots.trim_range_inputs(tempfile.gettempdir() + "/wacrssi_none")
+
+    def test_a_stray_folder_fails(self):
+        out = self.run_folder(["tt_vout_1.3_sample_1", "ss_cold_vout_1.3_sample_1", "notes"])
+        with self.assertRaisesRegex(plots.PlotError, "notes"):
+            plots.trim_range_inputs(out)
+
+    def test_garbled_points_fail(self):
+        cases = {
+            ("trim low 27 13 2e-07 2.02004e-07 1.00200", "trim low 27 13 2e-07 2.02004e-07 nan"): "trim_points.txt:3",
+            ("trim low 27 13 2e-07 2.02004e-07 1.00200", "trim low 27 13 2e-07 2.02004e-07"): "trim_points.txt:3",
+            ("trim high 27 14 1e-05", "trim high 27 14 1e-05x"): "trim_points.txt:7",
+            ("trim high 27 14 1e-05", "trim high 27 15 1e-05"): "changes its code",
+            ("trim low 27 13 2e-07", "trim low 27 13 2e-06"): "do not rise",
+            ("case range", "case ranges"): "columns",
+        }
+        for (old, new), message in cases.items():
+            with self.assertRaisesRegex(plots.PlotError, message, msg=new):
+                plots.read_trim_points(self.garbled(old, new))
+
+    def test_a_range_without_points_fails(self):
+        path = self.garbled("trim high", "drift high", -1)
+        with self.assertRaisesRegex(plots.PlotError, "high range"):
+            plots.read_trim_points(path)
+
+
 class MissingInputs(unittest.TestCase):
     def test_plots_fail_naming_each_missing_file(self):
         out = tempfile.mkdtemp()
@@ -121,14 +200,14 @@ class MissingInputs(unittest.TestCase):
         saved = sys.stderr
         sys.stderr = errors
         try:
-            status = plots.main(["--reuse", "--out", out, "--doc", out, "--trace", os.path.join(out, "trace.txt")])
+            status = plots.main(["--reuse", "--out", out, "--doc", out, "--trace", os.path.join(out, "trace.txt"), "--trim", out])
         finally:
             sys.stderr = saved
         errors.seek(0)
         text = errors.read()
         self.assertEqual(status, 1)
         self.assertEqual(os.listdir(out), [])
-        for name in ("input_dc_low.txt", "settle_low.txt", "loop_low_50n.txt", "model.json", "trace.txt"):
+        for name in ("input_dc_low.txt", "settle_low.txt", "loop_low_50n.txt", "model.json", "trace.txt", "trim_points.txt"):
             self.assertIn(name, text)
 
 
