@@ -334,6 +334,7 @@ def draw_calibration(points, path):
 
 def draw_trim_range(inputs, path):
     from matplotlib.lines import Line2D
+    from matplotlib.ticker import FuncFormatter
     plt = pyplot()
     figure, axes = plt.subplots(1, 2, figsize=SIZE_INCHES, sharey=True)
     for axis, corner in zip(axes, TRIM_CORNERS):
@@ -347,6 +348,7 @@ def draw_trim_range(inputs, path):
             axis.axhline(edge, color="grey", linestyle=":", linewidth=0.8)
         where = f", vout {vout} V" if vout else ""
         axis.set_title(f"{corner}, {len(samples)} samples{where}")
+        axis.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
         axis.set_xlabel("photocurrent (uA)")
     axes[0].set_ylabel("gain error after trim (%)")
     axes[0].legend(handles=[Line2D([], [], color=COLOURS[name], marker=".", label=f"{name} range") for name in RANGES])
