@@ -51,7 +51,7 @@ option numdgt=8
 dc vsweep 0 1 0.04
 let iin = i(vpd)
 let iout = -i(vadc)
-wrdata input_dc_low.txt iin iout v(in)
+wrdata input_dc_low.txt iin iout v(in) v(xtop.dout) v(xtop.xcore.xmirror.ud0)
 
 alter vlow dc = 2u
 alter vhi dc = 100u
@@ -61,7 +61,7 @@ alter vrange dc = $&level
 dc vsweep 0 1 0.04
 let iin = i(vpd)
 let iout = -i(vadc)
-wrdata input_dc_high.txt iin iout v(in)
+wrdata input_dc_high.txt iin iout v(in) v(xtop.dout) v(xtop.xcore.xmirror.ud0)
 .endc
 
 .end

@@ -5,9 +5,9 @@
 
 xinput vdd vss in vref g ota ota tcopy floor clamp rgc_input
 
-xmirror vdd vss g range_h range_b vcn1 vcn2 cal_h cal_b tcopy dout steer out sum mirror
+xmirror vdd vss g range_h range_b vcn1 vcn2 cal_h cal_b tcopy dout steer out sum vdiv mirror
 
-xtrim vdd vss dout steer vcn1 trim_h4 trim_h3 trim_h2 trim_h1 trim_h0
+xtrim vdd vss dout steer vdiv trim_h4 trim_h3 trim_h2 trim_h1 trim_h0
 + trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 cal_h cal_b trim_array
 
 .ends core
