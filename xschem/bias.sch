@@ -268,7 +268,7 @@ T {cascode diode, vcn1 near 1.1 V} 1850 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1780 300 0 0 {name=MN10 l=30u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {source near 0.24 V keeps the units saturated and their cascodes out of triode} 1850 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 150 0 0 {name=MN11 l=10u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {steering cascode diode, vcn2 near 1.55 V} 2270 180 0 0 0.2 0.2 {}
+T {steering cascode diode, vcn2 near 1.73 V} 2270 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 300 0 0 {name=MN12 l=45u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {source near 0.7 V, so the divider keeps 0.2 V above dout at G (0.62 V at 2 uA, ss_cold) with OUT at 1.3 V} 2270 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3040 300 0 0 {name=MN13 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
