@@ -21,14 +21,6 @@ let g_leak_pa = 1e12 * abs(leak)
 let g_leak_signed_pa = 1e12 * leak
 print g_leak_pa g_leak_signed_pa
 
-* darkness
-alterparam iin = 0
-reset
-op
-let g_dark_v = v(xdut.g)
-let vdiv_dark_v = v(xdut.xcore.vdiv)
-print g_dark_v vdiv_dark_v
-
 * 2 uA a unit
 alterparam iin = 2u
 reset
