@@ -267,3 +267,39 @@ and the slip showed only in CI, where the compensation fault's patch no longer
 matched its context in rgc_input and the fault run stopped. The notes were
 placed again beside their devices, and the patch was made against the new
 drawing and caught loop_phase_margin again (-3.4 deg at tt).
+
+The trim held only at the calibration currents
+----------------------------------------------
+
+Once the trim bench swept each range at the code that the search found, the
+first mirror (units of W/L about 4) missed the new rows at every corner. On
+the 20 mismatch samples at vout 1.3 V (extracted core, one ``signoff sim`` of
+the trim bench at the three corners) the error stayed within 0.45 % at 1 uA
+and 50 uA but reached 3.93 % at 50 nA in the low range and 3.01 % at 2 uA in
+the high range (ss_cold), with 12 of 60 runs over 1.5 % in the low range. The
+deviation from the line reached 1.45 %. A part calibrated at 27 C read up to
+4.48 % off at -40 C (tt), while at the calibration currents it moved by at
+most 0.65 %.
+
+The units ran in weak inversion at the bottom of each range and near an
+inversion coefficient of 2 at the top, so the current error of a threshold
+mismatch, (gm/Id) dVt, changed across the range and a trim at one current
+left the difference. At ss_cold the error at 50 nA followed the sample's
+untrimmed error (0.84 times it, correlation 0.99). The mirror was redesigned
+with units that stay in weak inversion up to 2 uA a unit.
+
+Level shifters without the logic supply
+---------------------------------------
+
+With vdd up and vddd at 0 V both pull-downs of every level shifter were off,
+so each latch and its output inverters rested at mid-level. The channel drew
+653 uA at tt and about 1.25 mA at ff_hot, and at ff_hot cal_h sat at 2.2 to
+2.7 V with the comparator powered and the range and trim bits random by
+sample. A net on vdd (``logic_off``) is now pulled low by a long NMOS whose
+gate is vddd. Without vddd a small MIM capacitor to vdd lifts it as vdd ramps
+and the leakage of an off PMOS holds it there, and it turns on an NMOS that
+holds the latch with y low and yb high. The supply current with vddd absent
+fell to 5.4 uA (sequence bench, five samples, three corners, schematic
+shifters). The shifter holds its last state if vddd falls while vdd stays up,
+until leakage lifts ``logic_off`` (about 4 ms at ff_hot), because a faster
+detector would draw static current.
