@@ -25,14 +25,15 @@ xls_strobe vdd vddd vss strobe strobe_h strobe_b level_shifter
 xls_equalize vdd vddd vss equalize equalize_h equalize_b level_shifter
 
 * straps between the core's leaves, from magic's extraction of the drawn core less that of
-* its three leaves at tt; the straps that reach in, out, sum and the bias lines add under 3 fF
-xc_g g vss cparasitic c=6f
-xc_tcopy tcopy vss cparasitic c=19f
-xc_dout dout vss cparasitic c=9f
-xc_steer steer vss cparasitic c=3f
-xc_cal_core cal_h cal_b cparasitic c=26f
-xc_cal_h_core cal_h vss cparasitic c=8f
-xc_cal_b_core cal_b vss cparasitic c=15f
+* its three leaves at tt; the straps that reach in, out, sum and the bias lines add under 1 fF,
+* and the 89 fF of the vdiv strap, an inner net of the core, is left out (3 % of that node)
+xc_g g vss cparasitic c=7f
+xc_tcopy tcopy vss cparasitic c=73f
+xc_dout dout vss cparasitic c=34f
+xc_steer steer vss cparasitic c=72f
+xc_cal_core cal_h cal_b cparasitic c=69f
+xc_cal_h_core cal_h vss cparasitic c=50f
+xc_cal_b_core cal_b vss cparasitic c=60f
 
 * estimated wire loads, the input and output pins' routing beyond the core
 xc_in in vss cparasitic c=100f
