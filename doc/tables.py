@@ -34,6 +34,20 @@ SPECIFICATION_ROWS = (
 )
 
 PROJECT_ROWS = (
+    ("gain_error_range_low", "Gain error after trim over the low range", "50 nA, 200 nA, 1 uA and 2 uA at the code found, {samples} mismatch samples"),
+    ("gain_error_range_high", "Gain error after trim over the high range", "2, 10, 50 and 100 uA at the code found, {samples} mismatch samples"),
+    ("deviation_range_low", "Deviation from the line after trim, low range", "the same four points, percent of reading, {samples} mismatch samples"),
+    ("deviation_range_high", "Deviation from the line after trim, high range", "the same four points, percent of reading, {samples} mismatch samples"),
+    ("drift_range", "Gain error after one calibration at 27 C", "codes found at 27 C, both ranges at -40 and 85 C, {samples} mismatch samples"),
+    ("drain_match", "Output device's drain against unit 0's", "both ranges' sweeps"),
+    ("g_leakage", "Current out of G through the idle units", "low range, 50 nA"),
+    ("unit_inversion", "Inversion coefficient of unit 0", "2 uA"),
+    ("output_inversion", "Inversion coefficient of the output device", "2.15 uA"),
+    ("sequence_supply", "Supply current before vddd rises", "vdd up, vddd at 0 V, 1 uA, {samples} mismatch samples"),
+    ("sequence_cal_low", "cal_h while vddd is absent", "percent of vdd, {samples} mismatch samples"),
+    ("sequence_lines_low", "Other true control lines while vddd is absent", "percent of vdd, {samples} mismatch samples"),
+    ("sequence_output", "Output error 50 us after vddd rises", "1 uA, {samples} mismatch samples"),
+    ("decision_noise", "Comparator decision noise", "1 uA in calibration, rms, estimated from .noise"),
     ("trim_step_spread", "Trim step, largest distance from its mean", "50 nA to 2 uA at the output device"),
     ("recovery_dark_50n", "Recovery from darkness to 50 nA", "output within 1 % after 200 us at zero input"),
     ("recovery_dark_100u", "Recovery from darkness to 100 uA", "output within 1 % after 200 us at zero input"),

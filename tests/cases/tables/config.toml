@@ -195,3 +195,96 @@ name = "comparator_low_level"
 figure = "cmp_level.cmp_low_mv"
 max = 100
 unit = "mV"
+
+[[spec]]
+name = "gain_error_range_low"
+figure = "trim.gain_error_range_low_pct"
+max = 1.5
+unit = "%"
+samples = 2
+
+[[spec]]
+name = "gain_error_range_high"
+figure = "trim.gain_error_range_high_pct"
+max = 1.5
+unit = "%"
+samples = 2
+
+[[spec]]
+name = "deviation_range_low"
+figure = "trim.deviation_low_pct"
+max = 1
+unit = "%"
+samples = 2
+
+[[spec]]
+name = "deviation_range_high"
+figure = "trim.deviation_high_pct"
+max = 1
+unit = "%"
+samples = 2
+
+[[spec]]
+name = "drift_range"
+figure = "trim.drift_range_pct"
+max = 1.5
+unit = "%"
+samples = 2
+stretch = true
+corners = ["tt"]
+
+[[spec]]
+name = "drain_match"
+figure = "input_dc.drain_match_mv"
+max = 20
+unit = "mV"
+
+[[spec]]
+name = "g_leakage"
+figure = "mirror_op.g_leak_pa"
+max = 50
+unit = "pA"
+
+[[spec]]
+name = "unit_inversion"
+figure = "mirror_op.unit_ic"
+max = 0.1
+
+[[spec]]
+name = "output_inversion"
+figure = "mirror_op.output_ic"
+max = 0.1
+
+[[spec]]
+name = "sequence_supply"
+figure = "sequence.supply_off_ua"
+max = 100
+unit = "uA"
+samples = 2
+
+[[spec]]
+name = "sequence_cal_low"
+figure = "sequence.cal_h_peak_pct"
+max = 5
+unit = "%"
+samples = 2
+
+[[spec]]
+name = "sequence_lines_low"
+figure = "sequence.true_line_peak_pct"
+max = 5
+unit = "%"
+samples = 2
+
+[[spec]]
+name = "sequence_output"
+figure = "sequence.late_error_pct"
+max = 1
+unit = "%"
+samples = 2
+
+[[spec]]
+name = "decision_noise"
+figure = "decision_noise.decision_noise_lsb"
+max = 0.25
+unit = "LSB"
