@@ -48,7 +48,9 @@ op
 let sum_trip = v(xdut.sum) - v(xdut.xcmp.vrep)
 set sum_trip = "$&sum_trip"
 
-* transresistance from a current into sum at the bottom of the band
+* transresistance from a current into sum at the bottom of the band; the photocurrent's own ac
+* source is silenced, since its mirrored copy would cancel isum at sum
+alter ipd ac = 0
 ac dec 20 100 100meg
 let zsum = mag(v(xdut.sum))
 meas ac transresistance find zsum at=1k

@@ -1912,6 +1912,7 @@ proc draw_mirror {} {
     set tallest 0
     set well_bulk {}
     set ties {}
+    set rising [lmap stripe $stripes {lindex $stripe 1}]
     foreach name [concat $order $wells] {
         set device [dict get $devices $name]
         lassign [mirror_finger_size $device] w l ng
@@ -1926,10 +1927,21 @@ proc draw_mirror {} {
                 set x [expr {$x + 2.5}]
                 set well_low [expr {$x - 0.62}]
             }
+            while {[mirror_crossed [list [expr {$x + 0.75}]] $rising]} {
+                set x [expr {$x + 0.1}]
+            }
             lappend ties [expr {$x + 0.5}]
             set x [expr {$x + 1.5}]
         }
-        set x0 [expr {$x + 0.75}]
+
+        # the cascodes' gate stripes rise through this row, so no terminal may sit on one
+        while 1 {
+            set x0 [expr {$x + 0.75}]
+            set xs [list $x]
+            for {set k 0} {$k <= $ng} {incr k} {lappend xs [expr {$x0 + $k * $device_pitch}]}
+            if {![mirror_crossed $xs $rising]} break
+            set x [expr {$x + 0.1}]
+        }
         mirror_place $cell $gatebox [expr {$x0 + $ng * $device_pitch / 2.0}] $y
         lassign [dict get $device nets] drain gate source bulk
         for {set k 0} {$k <= $ng} {incr k} {
@@ -1942,6 +1954,9 @@ proc draw_mirror {} {
         set x [expr {$x0 + $ng * $device_pitch + 0.75}]
     }
     if {[llength $wells] > 0} {
+        while {[mirror_crossed [list [expr {$x + 0.75}]] $rising]} {
+            set x [expr {$x + 0.1}]
+        }
         lappend ties [expr {$x + 0.5}]
         foreach x_tie $ties {
             mirror_rect hvnsd $x_tie $y [expr {$x_tie + 0.5}] [expr {$y + 1.0}]
@@ -1954,7 +1969,15 @@ proc draw_mirror {} {
             set well_top [expr {max($well_top, [lindex [mirror_finger_size [dict get $devices $name]] 0])}]
         }
         set x_tie [lindex $ties end]
-        mirror_rect nwell $well_low [expr {$y - 0.62}] [expr {$x_tie + 0.5 + 0.62}] [expr {$y + $well_top + 0.62}]
+
+        # a tie along the top of the well, since a wide pmos leaves its middle far from the side ties
+        set y_strip [expr {$y + $well_top + 0.9}]
+        mirror_rect hvnsd [expr {$well_low + 0.62}] [expr {$y_strip - 0.15}] [expr {$x_tie + 0.5}] [expr {$y_strip + 0.15}]
+        mirror_rect hvnsc [expr {$well_low + 0.72}] [expr {$y_strip - 0.08}] [expr {$x_tie + 0.4}] [expr {$y_strip + 0.08}]
+        mirror_rect m1 [expr {$well_low + 0.62}] [expr {$y_strip - 0.15}] [expr {$x_tie + 0.5}] [expr {$y_strip + 0.15}]
+        lappend stripes [list $well_bulk [expr {$x_tie + 0.25}] $y_strip]
+        set tallest [expr {max($tallest, $y_strip + 0.2 - $y)}]
+        mirror_rect nwell $well_low [expr {$y - 0.62}] [expr {$x_tie + 0.5 + 0.62}] [expr {$y_strip + 0.15 + 0.62}]
         set x [expr {$x_tie + 0.5}]
     }
 
@@ -2049,6 +2072,16 @@ proc draw_mirror {} {
     if {$drcstate} {drc on}
 }
 
+# whether any of xs lies within a stripe's reach of one of the rising stripes
+proc mirror_crossed {xs rising} {
+    foreach x $xs {
+        foreach other $rising {
+            if {abs($x - $other) < 0.6} {return 1}
+        }
+    }
+    return 0
+}
+
 # a diode-connected device in lines of fingers, gate contacts below each line
 # Sources reach a strap across the middle of each line and drains an m1 riser to a strap above
 # it. Two metal3 buses at the west edge join the lines, the drain bus also taking the gate bars.
@@ -2063,7 +2096,16 @@ proc mirror_block {device block x y pitch} {
     set line_pitch [expr {$w + 1.6}]
     set east $x0
     set yl $y
+    set taps {}
+    set index 0
     foreach count $lines {
+        # a substrate tap after every sixth line keeps each line within the latch-up distance
+        if {$index > 0 && $index % 6 == 0} {
+            set y_tap [expr {$yl - $line_pitch + $w + 1.2}]
+            lappend taps $y_tap
+            set yl [expr {$y_tap + 0.8}]
+        }
+        incr index
         lassign [dict get $line_cells $count] cell gatebox
         mirror_place $cell $gatebox [expr {$x0 + $count * $pitch / 2.0}] $yl
         set last_x [expr {$x0 + $count * $pitch}]
@@ -2110,15 +2152,21 @@ proc mirror_block {device block x y pitch} {
     mirror_rect m1 [expr {$x_source - 0.15}] [expr {$y_jog - 0.25}] [expr {$x_source + 0.15}] [expr {$y_jog + 0.25}]
     mirror_cut via2 $x_source $y_jog
 
-    # substrate tap over the top line
+    # substrate taps between the lines and over the top one, joined by a metal3 bus at the east edge
     set y_tap [expr {$y_jog + 0.75}]
-    mirror_rect hvpsd [expr {$x + 1.0}] [expr {$y_tap - 0.15}] [expr {$east + 0.2}] [expr {$y_tap + 0.15}]
-    mirror_rect hvpsc [expr {$x + 1.1}] [expr {$y_tap - 0.08}] [expr {$east + 0.1}] [expr {$y_tap + 0.08}]
-    mirror_rect m1 [expr {$x + 1.0}] [expr {$y_tap - 0.15}] [expr {$east + 0.2}] [expr {$y_tap + 0.15}]
+    lappend taps $y_tap
+    set x_bus [expr {$east + 0.6}]
+    foreach y_strip $taps {
+        mirror_rect hvpsd [expr {$x + 1.0}] [expr {$y_strip - 0.15}] [expr {$east + 0.2}] [expr {$y_strip + 0.15}]
+        mirror_rect hvpsc [expr {$x + 1.1}] [expr {$y_strip - 0.08}] [expr {$east + 0.1}] [expr {$y_strip + 0.08}]
+        mirror_rect m1 [expr {$x + 1.0}] [expr {$y_strip - 0.15}] [expr {$x_bus + 0.15}] [expr {$y_strip + 0.15}]
+        mirror_stack $x_bus $y_strip
+    }
+    mirror_rect m3 [expr {$x_bus - 0.15}] [expr {[lindex $taps 0] - 0.25}] [expr {$x_bus + 0.15}] [expr {$y_tap + 0.25}]
 
     set stripes [list [list $drain $first_drain $top_drain] [list $source $x_source $y_jog] \
         [list vss [expr {$east - 0.5}] $y_tap]]
-    return [list [expr {$east + 0.75}] [expr {$y_tap + 0.4}] $stripes]
+    return [list [expr {$east + 1.0}] [expr {$y_tap + 0.4}] $stripes]
 }
 
 # drawing helpers, coordinates in um
