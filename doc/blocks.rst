@@ -22,8 +22,9 @@ Port     Direction Function
 vdd      supply    analog supply
 vss      supply    ground
 ibias    input     1 uA sourced into the pin by the bench
-vcn1     output    gate voltage of the unit and divider cascodes
-vcn2     output    gate voltage of the two steering cascodes
+vcn1     output    gate of the replica feed's cascode, and the level the idle
+                   units' drains are pulled to in the low range
+vcn2     output    gate voltage of the two steering cascodes, near 1.73 V
 floor    output    about 20 nA sourced into the OTA tail
 clamp    output    a few nA sunk from the clamp replica in rgc_input
 cmp_bias output    about 1 uA sunk from the comparator's bias diode
@@ -54,6 +55,46 @@ clamp     input     replica current from bias
 mirror
 ------
 
+The mirror's units and output device are 27 and 29 fingers of 11 um by 2 um
+(W/L 148, 594 um2 a unit), so they stay in weak inversion up to 2 uA a unit
+and the current error of a threshold mismatch, (gm/Id) dVt, is the same at
+every current of a range. A trim found at 1 uA or 50 uA then holds across the
+range. Every unit reaches G through a series device (Mc0 always on, Mc1 to
+Mc49 on range_h), so every unit's drain sits at G less about a millivolt. The
+49 switched units share one drain net, ``ud``, which Mpu pulls up to vcn1 in
+the low range so that the idle series devices face G with a negative
+gate-source voltage.
+
+The output device's drain must follow unit 0's, because short weak-inversion
+devices move about 2 % for 0.4 V of drain. The trim divider's gate line
+``vdiv`` comes from a replica stack: a feed of 9 unit fingers on G, with its
+cascode at vcn1, sinks from a 1:4 PMOS mirror whose output runs into a
+diode-connected replica of the divider (540 fingers of 1 um by 8 um) over a
+diode-connected replica unit (36 unit fingers). Both replicas run at the
+current density of the devices that they copy, so ``vdiv`` sits one divider
+finger's gate-source voltage above G and dout sits at G.
+
+Operating points at 2 uA a unit, low range, vout 1.3 V, from the mirror_op
+bench on the extracted core (its leakage figure at 50 nA):
+
+=============================== ======= ======= =======
+Quantity                        tt      ss_cold ff_hot
+=============================== ======= ======= =======
+inversion coefficient, unit 0   0.062   0.093   0.049
+inversion coefficient, output   0.062   0.093   0.049
+G (V)                           0.496   0.616   0.373
+dout (V)                        0.495   0.615   0.374
+vdiv (V)                        1.163   1.427   0.893
+divider drain-source (V)        0.379   0.185   0.574
+steering cascode over Vdsat (V) 0.303   0.399   0.210
+current out of G at 50 nA (pA)  0.05    0.007   10.1
+=============================== ======= ======= =======
+
+The inversion coefficient is found from gm, gmb and Id through the EKV
+relation, with the slope factor n = 1 + gmb/gm. The untrimmed error on the 20
+fixed-seed mismatch samples has a sigma of 1.33 % (low range) and 1.14 %
+(high range) at ss_cold (trim bench on the schematic).
+
 ========= ========= =======================================================
 Port      Direction Function
 ========= ========= =======================================================
@@ -62,7 +103,7 @@ vss       supply    ground
 g         input     input diode line from Mc
 range_h   input     high range (1/50) when high
 range_b   input     complement of range_h
-vcn1      input     cascode gate voltage
+vcn1      input     replica feed's cascode gate, idle drains' level
 vcn2      input     steering cascode gate voltage
 cal_h     input     calibration mode when high
 cal_b     input     complement of cal_h
@@ -71,6 +112,7 @@ dout      output    drain of the output device, to the trim divider
 steer     input     steering node, fed by the trim divider
 out       output    output current sunk from the ADC node in run mode
 sum       output    output current sunk from the comparator in calibration
+vdiv      output    gate line of the trim divider, from the replica stack
 ========= ========= =======================================================
 
 trim_array
@@ -83,7 +125,7 @@ vdd           supply    analog supply
 vss           supply    ground
 dout          inout     drain of the mirror's output device
 steer         output    the trimmed share of the output current
-vcn1          input     cascode gate voltage
+vcn1          input     divider gate line, driven by the mirror's vdiv
 trim_h[4:0]   input     active trim code, true lines
 trim_b[4:0]   input     active trim code, complement lines
 cal_h, cal_b  input     the half-LSB element goes to vdd while cal_h is high
@@ -129,6 +171,14 @@ a     input     vddd-level input
 y     output    vdd-level copy of a
 yb    output    vdd-level complement of a
 ===== ========= ============================================================
+
+A net on vdd, ``logic_off``, is held low through a long NMOS whose gate is
+vddd. Without vddd a MIM capacitor to vdd lifts it as vdd ramps and the
+leakage of an off PMOS holds it there, and it turns on an NMOS that holds the
+latch with y low and yb high. With vddd absent every shifter therefore
+selects run mode, the low range, code 0 and the comparator off, and draws
+under 0.4 nA at ff_hot. If vddd falls while vdd stays up, a shifter keeps its
+last state until leakage lifts ``logic_off``, about 4 ms at ff_hot.
 
 core and wacrssi
 ----------------

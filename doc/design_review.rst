@@ -460,3 +460,183 @@ and testbench mutants of its own. The reviewer ran no sign-off.
      - minor
      - It starts three by default (``--jobs``).
      - ``cal/calibrate.py``
+
+Findings on the built specification and the revised plan
+--------------------------------------------------------
+
+The built specification was reviewed by a reviewer with no part in the
+design, from the netlists, benches and reports and from input_dc runs on the
+fixed-seed mismatch samples. The plan was then revised and reviewed again by
+another reviewer, who sized weak-inversion units from the kit and ran
+operating points of the built core with them. The table keeps both in the
+numbering of this document (rows 40 to 52 answer rows 19 to 31 of the
+architecture's own review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The trimmed gain held only at the calibration currents. With units of
+       W/L near 4 the mirror ran from weak inversion at 40 nA to an inversion
+       coefficient near 2 at 2 uA, so after a trim at 1 uA and 50 uA the
+       error at the bottom of each range exceeded 1.5 % on up to 6 of 20
+       samples (3.78 % at ss_cold), and the deviation from the line with
+       mismatch reached 1.39 %.
+     - serious
+     - Units and output device of 27 and 29 fingers of 11 um by 2 um (W/L
+       148, 594 um2 a unit), an inversion coefficient of 0.093 or less at
+       2 uA at every corner.
+     - rows gain_error_range_low, gain_error_range_high, deviation_range_low
+       and deviation_range_high (trim bench, 20 samples, three corners, vout
+       1.3 and 1.7 V); rows unit_inversion and output_inversion (mirror_op
+       bench)
+   * - 41
+     - A part calibrated once at 27 C read up to 4.45 % off over the low
+       range at -40 C, since the error of finding 40 grows in the cold.
+     - serious
+     - The weak-inversion units of finding 40. The trim bench searches at
+       27 C and measures the same codes at -40 and 85 C.
+     - stretch row drift_range (trim bench at tt, 20 samples; printed, gates
+       nothing)
+   * - 42
+     - With vdd up and vddd at 0 V the level shifters rested at mid-level:
+       653 uA from vdd at tt, 1.25 mA at ff_hot, and cal_h at 2.2 to 2.7 V
+       with the comparator powered.
+     - serious
+     - A net on vdd, pulled low through a long NMOS gated by vddd and lifted
+       by a MIM capacitor and an off PMOS's leakage without it, holds every
+       shifter with its true output low.
+     - rows sequence_supply, sequence_cal_low, sequence_lines_low and
+       sequence_output (sequence bench, five samples, three corners)
+   * - 43
+     - No bench set the channel's noise at the comparator's decision against
+       the trim's LSB.
+     - minor
+     - None needed. The estimate from .noise is 0.04 LSB rms at 1 uA.
+     - row decision_noise (decision_noise bench, three corners)
+   * - 44
+     - The 49 switched units were placed in row pairs in name order, with one
+       unit alone in a half row at the top.
+     - minor
+     - Every full row holds two units symmetric about the array's centre,
+       and the odd unit is split between a half row at each end of the
+       array, point-symmetric through the centre to one finger.
+     - core LVS (signoff/core.toml); the trimmed rows
+   * - 45
+     - The photodiode's cathode sits on an ideal vdd in every bench, so supply
+       ripple into IN through the diode's capacitance is never seen.
+     - minor
+     - Not built yet. A supply-rejection bench and the cathode's filter are
+       later work with the drawn channel.
+     - ``signoff/pending`` (supply_rejection)
+   * - 46
+     - The layout script of the core is one file of 2,650 lines holding three
+       leaves in three drawing dialects.
+     - minor
+     - Not done yet. One file a block is later work with the drawn channel.
+     - ``signoff/pending`` (layout_files)
+   * - 47
+     - With short units G falls to 0.21 V at 40 nA a unit at ff_hot, so an
+       input-side cascode at vcn1 leaves saturation and unit 0's drain
+       follows G while dout is set by the divider; at L 2 um the drain
+       difference moves the high range's gain 1.25 % across it at ff_hot.
+     - serious
+     - Every unit reaches G through a series device, so its drain sits at G.
+       The divider's gate line vdiv comes from a replica stack (a feed on G,
+       a 1:4 PMOS mirror, a replica unit and a replica of the divider at its
+       own current density), so dout follows unit 0's drain.
+     - row drain_match (input_dc bench, both ranges, three corners, vout 1.3
+       and 1.7 V)
+   * - 48
+     - In the low range the idle units' cascodes face G at a gate-source
+       voltage near zero and leak about 20 pA each at 85 C, 1 nA out of G.
+     - serious
+     - The idle units' drains are one net, pulled up to vcn1 in the low range,
+       so the idle series switches face G with a negative gate-source
+       voltage.
+     - row g_leakage (mirror_op bench, low range at 50 nA, three corners)
+   * - 49
+     - The top cell's netlist, which the drawn channel's LVS will read as its
+       schematic, holds 43 ideal wire loads.
+     - serious
+     - Not done yet. The loads move out of ``netlist/wacrssi.spice`` when the
+       channel is drawn.
+     - ``signoff/pending`` (channel_layout)
+   * - 50
+     - The whole-range budget counted only the residual and the rounding.
+     - minor
+     - The comparator's offset, settling at the strobe and decision noise
+       apply at every current and are in the trimmed rows' figures.
+     - rows gain_error_range_low and gain_error_range_high
+   * - 51
+     - The top-cell port table listed the search's pins where the analog
+       cell's are meant.
+     - minor
+     - Not done yet. One port list a block comes with the drawn channel.
+     - ``signoff/pending`` (channel_layout)
+   * - 52
+     - The headroom table quoted thresholds that are not the kit's.
+     - minor
+     - The mirror's headroom is given from operating points of the kit's
+       models in ``doc/blocks.rst``.
+     - mirror_op bench (divider, steering and margin figures)
+
+Findings on the weak-inversion mirror and the supply-order changes
+------------------------------------------------------------------
+
+The redesigned mirror, the level shifter and the new benches were reviewed by
+a reviewer with no part in them, from the netlists and benches and from
+ngspice runs on the extracted core at three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - settling_high missed at ff_hot (1.31 us against 1 us): vdiv must rise
+       about 0.22 V on a 10 to 100 uA step, charged only by the replica's
+       current into the divider's gates and wiring (about 5 pF on the
+       extracted core), so dout trailed unit 0's drain by 0.14 V 1 us after
+       the step.
+     - serious
+     - The replica stack is three times wider (feed 9 unit fingers, mirror
+       6 against 24 fingers, replica unit 36 fingers, replica divider 540
+       fingers), so vdiv charges three times faster.
+     - row settling_high at three corners
+   * - 54
+     - After a run-mode change from the low to the high range at ff_hot,
+       vdiv discharges only through the replica diodes, and the output was
+       0.95 % off at the end of the 20 us record, so the recovery bench gave
+       no figure.
+     - minor
+     - The wider replica of finding 53 discharges it faster. The stretch row
+       range_change still misses its 10 us budget.
+     - stretch row range_change (recovery bench, printed)
+   * - 55
+     - The decision-noise bench printed a transresistance of 12 to 70 kohm
+       at sum, because the photocurrent's own ac source drove the ac analysis
+       too and its mirrored copy cancelled the test current.
+     - minor
+     - The photocurrent's ac source is silenced in that bench. The noise
+       figure did not change.
+     - row decision_noise
+   * - 56
+     - The trim bench searches with 10 Gohm shunts on every node, which move
+       the 1 uA output by -0.08 %, and sweeps the ranges with 1 Tohm, so the
+       calibration and the judged sweep differ by that much.
+     - minor
+     - None. The sweeps judge the channel without the bench's shunts, so the
+       range figures include the calibration's shunt error of 0.08 % at
+       1 uA and 0.03 % at 50 uA.
+     - rows gain_error_range_low and gain_error_range_high
