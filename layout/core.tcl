@@ -1449,21 +1449,40 @@ proc draw_mirror {} {
     set tail_low_gate [mirror_device_cell mirror_tail_finger_low sg13_hv_nmos $tail_w $tail_l 1 0 1]
     set cells {mirror_unit_finger mirror_unit_plain mirror_unit_dummy mirror_unit_dummy_top
         mirror_cascode_finger mirror_tail_finger mirror_tail_finger_low}
-    # a switch-row device longer than the array is drawn as a block of lines, each its own cell
+    # Long diode-connected devices are drawn as blocks of lines above the routing channel, side
+    # by side in the array's width, each with as many lines as fit the lowest common height.
     set block_width [expr {(2 + [dict get $devices $always ng] + [dict get $devices $output_device ng]) \
         * ($unit_l + 2 * $gatecontact)}]
+    set block_names {}
+    set block_length 0.0
+    foreach name $switches {
+        set device [dict get $devices $name]
+        lassign [mirror_finger_size $device] w l ng
+        lassign [dict get $device nets] drain gate
+        if {$gate eq $drain && $ng * ($l + 2 * $gatecontact) > 40.0} {
+            lappend block_names $name
+            set block_length [expr {$block_length + $ng * ($l + 2 * $gatecontact)}]
+        }
+    }
+    set line_counts [dict create]
+    for {set height 5.0} {[llength $block_names] > 0} {set height [expr {$height + 2.0}]} {
+        set used 0.0
+        foreach name $block_names {
+            lassign [mirror_finger_size [dict get $devices $name]] w l ng
+            set count [expr {max(1, int($height / ($w + 1.6)))}]
+            dict set line_counts $name $count
+            set used [expr {$used + ceil(double($ng) / $count) * ($l + 2 * $gatecontact) + 4.5}]
+        }
+        if {$used <= $block_width} break
+    }
     set kinds [dict create]
     set blocks [dict create]
     foreach name $switches {
         set device [dict get $devices $name]
         lassign [mirror_finger_size $device] w l ng
         set device_pitch [expr {$l + 2 * $gatecontact}]
-        if {$ng * $device_pitch > $block_width} {
-            lassign [dict get $device nets] drain gate source
-            if {$gate ne $drain} {
-                error "mirror: $name is drawn as a block, which takes only a diode-connected device"
-            }
-            set per_line [expr {int($block_width / $device_pitch)}]
+        if {$name in $block_names} {
+            set per_line [expr {int(ceil(double($ng) / [dict get $line_counts $name]))}]
             set lines {}
             for {set left $ng} {$left > 0} {incr left -$per_line} {
                 lappend lines [expr {min($left, $per_line)}]
@@ -1471,11 +1490,14 @@ proc draw_mirror {} {
             set line_cells [dict create]
             foreach count [lsort -unique -integer $lines] {
                 set cell mirror_block_[string tolower $name]_$count
-                dict set line_cells $count [list $cell [mirror_device_cell $cell [dict get $device model] $w $l $count 0 1]]
+                dict set line_cells $count [list $cell [mirror_device_cell $cell [dict get $device model] $w $l $count 1 0]]
                 lappend cells $cell
             }
             dict set blocks $name [list $lines $line_cells]
             continue
+        }
+        if {$ng * $device_pitch > $block_width} {
+            error "mirror: $name is longer than the array and not diode-connected, so it has no place"
         }
         set key [list [dict get $device model] $w $l $ng]
         if {![dict exists $kinds $key]} {
@@ -1981,21 +2003,8 @@ proc draw_mirror {} {
         set x [expr {$x_tie + 0.5}]
     }
 
-    # blocks east of every stripe, so that no stripe rises through their straps
-    foreach name [dict keys $blocks] {
-        set device [dict get $devices $name]
-        lassign [mirror_finger_size $device] w l ng
-        set device_pitch [expr {$l + 2 * $gatecontact}]
-        set x_stripes [lmap stripe $stripes {lindex $stripe 1}]
-        set x [expr {max($x + 1.0, [tcl::mathfunc::max {*}$x_stripes] + 1.0)}]
-        lassign [mirror_block $device [dict get $blocks $name] $x $y $device_pitch] x top block_stripes
-        set stripes [concat $stripes $block_stripes]
-        set tallest [expr {max($tallest, $top - $y)}]
-    }
     set switch_east $x
     set x_east [expr {max($x_east, $switch_east + 1.0)}]
-    mirror_rect m2 [expr {$x_array + $width}] [expr {$lower_strap_y - 0.15}] $x_east [expr {$lower_strap_y + 0.15}]
-    mirror_label [dict get $drain_of $output_device] m2 [expr {$x_east - 0.3}] [expr {$lower_strap_y - 0.15}] $x_east [expr {$lower_strap_y + 0.15}] 1
 
     # substrate tap under the switches
     set tap_y [expr {$y - 1.55}]
@@ -2013,6 +2022,12 @@ proc draw_mirror {} {
         set net [lindex $stripe 0]
         if {$net ni $nets} {lappend nets $net}
     }
+    foreach name $block_names {
+        lassign [dict get $devices $name nets] drain gate source
+        foreach net [list $drain $source vss] {
+            if {$net ni $nets} {lappend nets $net}
+        }
+    }
     set ports [mirror_ports]
     set track [dict create]
     set index 0
@@ -2020,13 +2035,31 @@ proc draw_mirror {} {
         dict set track $net [expr {$y_channel + $index * 0.6}]
         incr index
     }
+
+    # blocks above the channel, their stripes coming down clear of every stripe from below
+    set x [expr {$x_gl + 2.0}]
+    set y_block [expr {$y_channel + $index * 0.6 + 3.0}]
+    foreach name $block_names {
+        set device [dict get $devices $name]
+        lassign [mirror_finger_size $device] w l ng
+        set device_pitch [expr {$l + 2 * $gatecontact}]
+        set rising [lmap stripe $stripes {lindex $stripe 1}]
+        while {[mirror_crossed [mirror_block_exits [dict get $blocks $name] $x $device_pitch] $rising]} {
+            set x [expr {$x + 0.1}]
+        }
+        lassign [mirror_block $device [dict get $blocks $name] $x $y_block $device_pitch] x block_stripes
+        set stripes [concat $stripes $block_stripes]
+    }
+    set x_east [expr {max($x_east, $x + 1.0)}]
+    mirror_rect m2 [expr {$x_array + $width}] [expr {$lower_strap_y - 0.15}] $x_east [expr {$lower_strap_y + 0.15}]
+    mirror_label [dict get $drain_of $output_device] m2 [expr {$x_east - 0.3}] [expr {$lower_strap_y - 0.15}] $x_east [expr {$lower_strap_y + 0.15}] 1
     set extent [dict create $gl_net $x_gl vss $x_vss $g_net 0]
     if {$shared_net ne ""} {dict set extent $shared_net $x_shared}
     foreach stripe $stripes {
         lassign $stripe net xs ys
         set y_track [dict get $track $net]
         mirror_cut via1 $xs $ys
-        mirror_rect m2 [expr {$xs - 0.15}] [expr {$ys - 0.25}] [expr {$xs + 0.15}] [expr {$y_track + 0.25}]
+        mirror_rect m2 [expr {$xs - 0.15}] [expr {min($ys, $y_track) - 0.25}] [expr {$xs + 0.15}] [expr {max($ys, $y_track) + 0.25}]
         mirror_cut via2 $xs $y_track
         dict lappend extent $net $xs
     }
@@ -2082,10 +2115,18 @@ proc mirror_crossed {xs rising} {
     return 0
 }
 
-# a diode-connected device in lines of fingers, gate contacts below each line
-# Sources reach a strap across the middle of each line and drains an m1 riser to a strap above
-# it. Two metal3 buses at the west edge join the lines, the drain bus also taking the gate bars.
-# Returns the east edge, the top and the stripes that take the two nets to the channel.
+# the x of a block's three stripes, which leave it at the bottom
+proc mirror_block_exits {block x pitch} {
+    lassign $block lines
+    set longest [tcl::mathfunc::max {*}$lines]
+    return [list [expr {$x + 1.5}] [expr {$x + 2.5}] [expr {$x + 2.5 + $longest * $pitch - 0.5}]]
+}
+
+# a diode-connected device in lines of fingers, gate contacts above each line
+# Sources reach a strap across the middle of each line and drains an m1 riser down to a strap
+# below it. Two metal3 buses at the west edge join the lines, the drain bus also taking the gate
+# bars. The stripes that take the two nets and the taps to the channel leave the bottom line
+# downwards. Returns the east edge and those stripes.
 proc mirror_block {device block x y pitch} {
     lassign $block lines line_cells
     lassign [mirror_finger_size $device] w l
@@ -2094,29 +2135,29 @@ proc mirror_block {device block x y pitch} {
     set x_source [expr {$x + 1.5}]
     set x0 [expr {$x + 2.5}]
     set line_pitch [expr {$w + 1.6}]
-    set east $x0
+    set east [expr {$x0 + [tcl::mathfunc::max {*}$lines] * $pitch}]
+    set x_bus [expr {$east + 0.6}]
     set yl $y
     set taps {}
     set index 0
+    set every [expr {max(1, int(18.0 / $line_pitch))}]
     foreach count $lines {
-        # a substrate tap after every sixth line keeps each line within the latch-up distance
-        if {$index > 0 && $index % 6 == 0} {
-            set y_tap [expr {$yl - $line_pitch + $w + 1.2}]
-            lappend taps $y_tap
-            set yl [expr {$y_tap + 0.8}]
+        # a substrate tap every few lines keeps each line within the latch-up distance
+        if {$index > 0 && $index % $every == 0} {
+            set y_strip [expr {$yl - $line_pitch + $w + 0.92}]
+            lappend taps $y_strip
+            set yl [expr {$y_strip + 1.05}]
         }
         incr index
         lassign [dict get $line_cells $count] cell gatebox
         mirror_place $cell $gatebox [expr {$x0 + $count * $pitch / 2.0}] $yl
-        set last_x [expr {$x0 + $count * $pitch}]
-        set east [expr {max($east, $last_x)}]
 
         # gate bar to the drain bus
-        mirror_rect m1 [expr {$x_drain - 0.15}] [expr {$yl - 0.42}] [expr {$x0 + ($count - 0.5) * $pitch + $l / 2.0 - 0.02}] [expr {$yl - 0.14}]
-        mirror_stack $x_drain [expr {$yl - 0.28}]
+        mirror_rect m1 [expr {$x_drain - 0.15}] [expr {$yl + $w + 0.14}] [expr {$x0 + ($count - 0.5) * $pitch + $l / 2.0 - 0.02}] [expr {$yl + $w + 0.42}]
+        mirror_stack $x_drain [expr {$yl + $w + 0.28}]
 
         # terminals
-        set y_drain [expr {$yl + $w + 0.55}]
+        set y_drain [expr {$yl - 0.55}]
         set y_source [expr {$yl + $w / 2.0}]
         set drains {}
         set sources {}
@@ -2126,7 +2167,7 @@ proc mirror_block {device block x y pitch} {
                 mirror_cut via1 $xt $y_source
                 lappend sources $xt
             } else {
-                mirror_rect m1 [expr {$xt - 0.13}] [expr {$yl + $w - 0.1}] [expr {$xt + 0.13}] [expr {$y_drain + 0.15}]
+                mirror_rect m1 [expr {$xt - 0.13}] [expr {$y_drain - 0.15}] [expr {$xt + 0.13}] [expr {$yl + 0.1}]
                 mirror_cut via1 $xt $y_drain
                 lappend drains $xt
             }
@@ -2135,38 +2176,36 @@ proc mirror_block {device block x y pitch} {
         mirror_cut via2 $x_drain $y_drain
         mirror_rect m2 [expr {$x_source - 0.15}] [expr {$y_source - 0.15}] [expr {[lindex $sources end] + 0.15}] [expr {$y_source + 0.15}]
         mirror_cut via2 $x_source $y_source
-        if {![info exists first_gate]} {
-            set first_gate [expr {$yl - 0.53}]
-            set first_source [expr {$y_source - 0.15}]
+        if {![info exists bottom_drain]} {
+            set bottom_drain $y_drain
         }
-        set top_drain $y_drain
-        set top_source $y_source
-        set first_drain [expr {$x0}]
+        set top_gate [expr {$yl + $w + 0.53}]
+        set top_source [expr {$y_source + 0.15}]
         set yl [expr {$yl + $line_pitch}]
     }
+    lappend taps [expr {$top_gate + 0.6}]
 
-    # buses, the source bus rising past the top strap to meet its stripe
-    set y_jog [expr {$top_drain + 0.65}]
-    mirror_rect m3 [expr {$x_drain - 0.15}] $first_gate [expr {$x_drain + 0.15}] [expr {$top_drain + 0.15}]
-    mirror_rect m3 [expr {$x_source - 0.15}] $first_source [expr {$x_source + 0.15}] [expr {$y_jog + 0.25}]
+    # buses, the source bus reaching below the bottom strap to meet its stripe
+    set y_jog [expr {$bottom_drain - 0.65}]
+    mirror_rect m3 [expr {$x_drain - 0.15}] [expr {$bottom_drain - 0.15}] [expr {$x_drain + 0.15}] $top_gate
+    mirror_rect m3 [expr {$x_source - 0.15}] [expr {$y_jog - 0.25}] [expr {$x_source + 0.15}] $top_source
     mirror_rect m1 [expr {$x_source - 0.15}] [expr {$y_jog - 0.25}] [expr {$x_source + 0.15}] [expr {$y_jog + 0.25}]
     mirror_cut via2 $x_source $y_jog
 
-    # substrate taps between the lines and over the top one, joined by a metal3 bus at the east edge
-    set y_tap [expr {$y_jog + 0.75}]
-    lappend taps $y_tap
-    set x_bus [expr {$east + 0.6}]
+    # substrate taps below, between and above the lines, joined by a metal3 bus at the east edge
+    set y_tap [expr {$y_jog - 0.75}]
+    set taps [linsert $taps 0 $y_tap]
     foreach y_strip $taps {
         mirror_rect hvpsd [expr {$x + 1.0}] [expr {$y_strip - 0.15}] [expr {$east + 0.2}] [expr {$y_strip + 0.15}]
         mirror_rect hvpsc [expr {$x + 1.1}] [expr {$y_strip - 0.08}] [expr {$east + 0.1}] [expr {$y_strip + 0.08}]
         mirror_rect m1 [expr {$x + 1.0}] [expr {$y_strip - 0.15}] [expr {$x_bus + 0.15}] [expr {$y_strip + 0.15}]
         mirror_stack $x_bus $y_strip
     }
-    mirror_rect m3 [expr {$x_bus - 0.15}] [expr {[lindex $taps 0] - 0.25}] [expr {$x_bus + 0.15}] [expr {$y_tap + 0.25}]
+    mirror_rect m3 [expr {$x_bus - 0.15}] [expr {$y_tap - 0.25}] [expr {$x_bus + 0.15}] [expr {[lindex $taps end] + 0.25}]
 
-    set stripes [list [list $drain $first_drain $top_drain] [list $source $x_source $y_jog] \
+    set stripes [list [list $drain $x0 $bottom_drain] [list $source $x_source $y_jog] \
         [list vss [expr {$east - 0.5}] $y_tap]]
-    return [list [expr {$east + 1.0}] [expr {$y_tap + 0.4}] $stripes]
+    return [list [expr {$x_bus + 1.0}] $stripes]
 }
 
 # drawing helpers, coordinates in um

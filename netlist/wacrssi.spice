@@ -26,14 +26,14 @@ xls_equalize vdd vddd vss equalize equalize_h equalize_b level_shifter
 
 * straps between the core's leaves, from magic's extraction of the drawn core less that of
 * its three leaves at tt; the straps that reach in, out, sum and the bias lines add under 1 fF,
-* and the 89 fF of the vdiv strap, an inner net of the core, is left out (3 % of that node)
-xc_g g vss cparasitic c=7f
-xc_tcopy tcopy vss cparasitic c=73f
+* and the 83 fF of the vdiv strap, an inner net of the core, is left out (3 % of that node)
+xc_g g vss cparasitic c=24f
+xc_tcopy tcopy vss cparasitic c=97f
 xc_dout dout vss cparasitic c=34f
-xc_steer steer vss cparasitic c=72f
-xc_cal_core cal_h cal_b cparasitic c=69f
-xc_cal_h_core cal_h vss cparasitic c=50f
-xc_cal_b_core cal_b vss cparasitic c=60f
+xc_steer steer vss cparasitic c=69f
+xc_cal_core cal_h cal_b cparasitic c=67f
+xc_cal_h_core cal_h vss cparasitic c=48f
+xc_cal_b_core cal_b vss cparasitic c=58f
 
 * estimated wire loads, the input and output pins' routing beyond the core
 xc_in in vss cparasitic c=100f
