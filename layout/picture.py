@@ -1,7 +1,7 @@
 """Draws a layout into a PNG with the kit's layer colours: klayout -zz -r layout/picture.py -rd gds=IN -rd png=OUT"""
 import pya
 
-WIDTH = 1600
+LONGEST = 1200
 LAYERS = "/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 view = pya.LayoutView()
@@ -9,5 +9,6 @@ view.load_layout(gds, 0)  # noqa: F821 (set by klayout's -rd)
 view.load_layer_props(LAYERS)
 view.max_hier()
 box = view.active_cellview().layout().top_cell().dbbox().enlarged(2, 2)
-height = max(200, int(WIDTH * box.height() / box.width()))
-view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)  # noqa: F821
+scale = LONGEST / max(box.width(), box.height())
+width, height = max(200, int(scale * box.width())), max(200, int(scale * box.height()))
+view.save_image_with_options(png, width, height, 0, 0, 0, box, False)  # noqa: F821
