@@ -150,11 +150,14 @@ reference pins saturate below vdd as a chip's own references do.
 | Bench | What it does |
 |---|---|
 | channel | the whole channel with trim_sar co-simulated in Icarus through d_cosim: calibrates both ranges, then measures 1 uA in the low range and 50 uA in the high range |
-| trim | the search by operating points on each mismatch sample, reading the comparator's second stage, then the trimmed and untrimmed gain of each range |
-| input_dc | DC sweeps of both ranges: input node movement and deviation from the best-fit line, in percent of reading |
+| trim | the search by operating points on each mismatch sample, reading the comparator's second stage, then the trimmed and untrimmed gain of each range, a DC sweep of each range at the code found (50 nA, 200 nA, 1 uA and 2 uA; 2, 10, 50 and 100 uA), and at tt the same sweeps at -40 and 85 C with the codes found at 27 C |
+| input_dc | DC sweeps of both ranges: input node movement, deviation from the best-fit line in percent of reading, and the largest distance between the output device's drain and unit 0's |
+| mirror_op | operating points of the mirror: current out of G through the idle units at 50 nA in the low range, and the inversion coefficients of unit 0 and the output device at 2 uA from gm, gmb and Id |
+| sequence | vdd ramped with vddd held at 0 V for 100 us, then vddd: supply current and control lines while vddd is absent, and the output 50 us after it rises |
+| decision_noise | noise at the comparator's summing node in calibration at 1 uA, over the bandwidth of the 16-cycle wait, referred to current and given in trim steps (an estimate from .noise) |
 | channel_code | the low range's calibration on the whole channel with IREF_CAL placed mid-step above codes 6, 21 and 24, which differ in every bit position |
 | trim_span | the trim bench's search with IREF_CAL at 0.93 and 1.07 uA, near the two ends of the span |
-| settle | 100 nA to 1 uA and 10 to 100 uA steps from 2 pF |
+| settle | 100 nA to 1 uA and 10 to 100 uA steps from 2 pF, each final value from an operating point in the end state |
 | recovery | recovery from 200 us of darkness to 100 uA, and a run-mode range change (stretch rows only) |
 | recovery_low | recovery from 200 us of darkness to 50 nA, the longest record, in a run of its own (a stretch row only) |
 | loop | loop gain broken at the gate of Mc by Tian's method at 50 nA, 2 uA in both ranges and 100 uA |
