@@ -6,7 +6,7 @@
 * reference currents mid-step between each case's code and the next, from the
 * run-mode outputs of the extracted core at tt less the half element's share
 .param case=6
-.param irefcal={case == 6 ? 0.950306u : case == 21 ? 1.027240u : case == 24 ? 1.042678u : 0}
+.param irefcal={case == 6 ? 0.945918u : case == 21 ? 1.022180u : case == 24 ? 1.037480u : 0}
 
 * a 10 Gohm shunt on every node, since the drawn core once stopped on a too small step
 * at a trial's edge without it; it draws at most 0.33 nA, under 1e-3 of an lsb step

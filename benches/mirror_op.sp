@@ -2,28 +2,13 @@
 
 .include ../netlist/wacrssi.spice
 .include fixture.inc
-.param iin=50n range=0 cal=0 code=16 irefcal=0 cpd=2p
+.param iin=2u range=0 cal=0 code=16 irefcal=0 cpd=2p
 .param ramp=0 tramp=10u adcnoise=1
 
 .control
 option numdgt=8
 
-* current out of g through the idle switches and the range switch, 50 nA in
-op
-let leak = @n.xdut.xcore.xmirror.xmrn.nsg13_hv_nmos[ise] + @n.xdut.xcore.xmirror.xmrp.nsg13_hv_pmos[ise]
-let unit = 1
-while unit < 50
-  set index = $&unit
-  let leak = leak + @n.xdut.xcore.xmirror.xmc{$index}.nsg13_hv_nmos[ide]
-  let unit = unit + 1
-end
-let g_leak_pa = 1e12 * abs(leak)
-let g_leak_signed_pa = 1e12 * leak
-print g_leak_pa g_leak_signed_pa
-
 * 2 uA a unit
-alterparam iin = 2u
-reset
 op
 let unit_gm = @n.xdut.xcore.xmirror.xmu0.nsg13_hv_nmos[gm]
 let unit_gmb = @n.xdut.xcore.xmirror.xmu0.nsg13_hv_nmos[gmb]
@@ -41,6 +26,26 @@ let divider_vds_v = v(xdut.steer) - v(xdut.dout)
 let steer_vds_v = v(out) - v(xdut.steer)
 let steer_margin_v = steer_vds_v - @n.xdut.xcore.xmirror.xmso.nsg13_hv_nmos[vdss]
 print g_v dout_v vdiv_v divider_vds_v steer_vds_v steer_margin_v
+
+* current out of g through the idle switches and the range switch, 50 nA in
+* stepped down from 2 uA, since an operating point at 50 nA from scratch need not converge
+alter ipd dc = 500n
+op
+alter ipd dc = 100n
+op
+alter ipd dc = 50n
+op
+let leak = @n.xdut.xcore.xmirror.xmrn.nsg13_hv_nmos[ise] + @n.xdut.xcore.xmirror.xmrp.nsg13_hv_pmos[ise]
+let unit = 1
+while unit < 50
+  set index = $&unit
+  let leak = leak + @n.xdut.xcore.xmirror.xmc{$index}.nsg13_hv_nmos[ide]
+  let unit = unit + 1
+end
+let g_leak_pa = 1e12 * abs(leak)
+let g_leak_signed_pa = 1e12 * leak
+print g_leak_pa g_leak_signed_pa
+
 .endc
 
 .end

@@ -274,6 +274,8 @@ def header(title, signoff_header, netlist, parameters):
         f".param {parameters} code={NOMINAL} cal=0 irefcal=0 cpd=2p",
         ".param ramp=0 tramp=10u adcnoise=1",
         f".include {FIXTURE}",
+        "* a 1 Tohm shunt on every node lets each operating point converge; it draws under 4 pA",
+        ".options rshunt=1e12",
     ])
 
 

@@ -9,13 +9,13 @@ set wr_vecnames
 option numdgt=8
 save i(vadc) v(in)
 
-* run-mode range change at 2 uA
+* run-mode range change at 2 uA, a long record since vdiv settles slowly through the replica
 alterparam i0 = 2u
 alterparam i1 = 2u
 alterparam range0 = 0
 alterparam range1 = 1
 reset
-tran 10n 25u 0 20n
+tran 10n 60u 0 20n
 let iout = -i(vadc)
 wrdata settle_range.txt iout v(in)
 
