@@ -135,7 +135,10 @@ per-device summary), 36.6 % of the output noise power comes from that mirror,
 share is about 0.68 nA.
 
 Recovery from 200 us of darkness to 50 nA misses its 20 us goal at every
-corner. It gates nothing.
+corner, and the run-mode range change misses its 10 us goal at ss_cold and
+ff_hot, because after either event the divider's gate line settles through
+the replica's current. The noise figure misses its 1 nA goal by about 7 %.
+These are stretch rows and gate nothing.
 
 The project rows hold the trim step, the comparator's output levels and the
 summing node in calibration, which the specification's rows do not reach.
@@ -161,6 +164,54 @@ The trim span covers at least -7 % to +7 % of gain error, since the searches
 at IREF_CAL of 0.93 and 1.07 uA end inside it and never at an end stop. The
 whole channel, simulated without mismatch and calibrated by the search, ended
 at code 16 in both ranges at every corner (channel bench, CI).
+
+Gain error over each range
+--------------------------
+
+The mirror's units stay in weak inversion up to 2 uA a unit (an inversion
+coefficient of 0.093 or less at ss_cold), so the current error that a
+threshold mismatch gives is the same at every current of a range and the code
+found at 1 uA or 50 uA holds across it. After the search on each mismatch
+sample the trim bench sweeps each range at the code found, at 50 nA, 200 nA,
+1 uA and 2 uA in the low range and at 2, 10, 50 and 100 uA in the high range.
+Over the 20 samples at the three corners and vout 1.3 and 1.7 V (extracted
+core, CI) the largest gain error anywhere in a range is 0.58 % in the low
+range and 0.40 % in the high range (both at ss_cold), against 0.30 % and
+0.28 % at the calibration currents alone, and the deviation from the line
+through the four points is at most 0.18 % in either range.
+
+.. figure:: plot_trim_range.png
+
+   Gain error after trim against photocurrent, both ranges, every mismatch
+   sample at its own code, at tt and ss_cold, vout 1.3 V. trim bench,
+   extracted core, CI run's trim folders.
+
+A part is calibrated once, at 27 C on the test floor. The trim bench at tt
+searches each sample at 27 C and measures the same codes at -40 and 85 C.
+The largest error after that one calibration is 0.79 % at the calibration
+currents and 0.89 % over both ranges (20 samples, vout 1.3 and 1.7 V,
+extracted core, CI), within the 1.5 % goal of the stretch row drift_range.
+
+The untrimmed errors of the samples spread over a few percent on either side
+of zero (the table above), and the span reaches past both ends: with IREF_CAL
+at 0.93 and 1.07 uA the search ends within one code of codes 2 and 30 at every
+corner (trim_span bench, CI), so the span covers about -7 % to +7 % of gain
+error.
+
+Supply order
+------------
+
+vdd and vddd may come up in either order. While vddd is absent every level
+shifter holds its true output low, so the channel rests in run mode in the
+low range at code 0 with the comparator off. With vdd up and vddd at 0 V the
+supply current is 6.9 to 7.1 uA, the highest control line stays under 0.002 %
+of vdd, and 50 us after vddd rises the output is within 0.001 % of its
+settled value (sequence bench, five mismatch samples, extracted core and
+schematic shifters, CI).
+
+The comparator's decision noise at 1 uA in calibration, over the bandwidth
+of the 16-cycle wait, is 0.040 LSB rms at every corner (decision_noise bench,
+an estimate from .noise, CI).
 
 Calibration
 -----------
@@ -247,8 +298,9 @@ block without the chip's fill cannot meet, and those are not counted.
 Area
 ----
 
-The drawn core is 565.7 um by 148.3 um, 83,897 um2 as the kit's DRC measures
-it in the core's sign-off (CI). Its layout is described in ``doc/layout.rst``.
+The drawn core is 398.2 um by 595.4 um, 237,120 um2 as the kit's DRC
+measures it in the core's sign-off (CI), over the plan's 0.15 mm2 because the
+weak-inversion units have six times the gate area of the first ones. Its layout is described in ``doc/layout.rst``.
 The bias cell, the comparator, the level shifters and trim_sar are not drawn,
 so the area of the whole IP is not known yet.
 
