@@ -21,7 +21,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from measure import best_fit, phase_margin, read_table, settling_time  # noqa: E402
+from measure import best_fit, phase_margin, read_final, read_table, settling_time  # noqa: E402
 
 CONFIG = "signoff/wacrssi.toml"
 CORNER = "tt"
@@ -256,11 +256,14 @@ def draw_steps(tables, path):
     titles = {"low": "low range, 100 nA to 1 uA", "high": "high range, 10 to 100 uA"}
     for axis, name in zip(axes, RANGES):
         table = tables[name]
-        settled = settling_time(table["time"], table["iout"], STEP_TIME)
+        settled = settling_time(table["time"], table["iout"], STEP_TIME, final=table.get("final"))
         time = [1e6 * (value - STEP_TIME) for value in table["time"]]
         output = [1e6 * value for value in table["iout"]]
-        tail = [value for value, moment in zip(output, table["time"]) if moment >= table["time"][-1] * 0.98]
-        final = sum(tail) / len(tail)
+        if "final" in table:
+            final = 1e6 * table["final"]
+        else:
+            tail = [value for value, moment in zip(output, table["time"]) if moment >= table["time"][-1] * 0.98]
+            final = sum(tail) / len(tail)
         axis.plot(time, output, color=COLOURS[name])
         for edge in (0.99, 1.01):
             axis.axhline(final * edge, color="grey", linestyle=":", linewidth=0.8)
@@ -362,7 +365,13 @@ def transfer_inputs(out):
 
 
 def step_inputs(out):
-    return {name: read_table(run_file(out, "settle", CORNER, f"settle_{name}.txt")) for name in RANGES}
+    """Each step's record, with the final value that the settle bench takes from an operating point."""
+    tables = {}
+    for name in RANGES:
+        table = read_table(run_file(out, "settle", CORNER, f"settle_{name}.txt"))
+        table["final"] = read_final(run_file(out, "settle", CORNER, f"settle_{name}_final.txt"))
+        tables[name] = table
+    return tables
 
 
 def loop_inputs(out):
