@@ -56,6 +56,18 @@ channel by `make cal` is recorded in [doc/calibration.rst](doc/calibration.rst).
 
 ## Results
 
+The tables below were made before the mirror was redesigned for weak
+inversion and have not been rebuilt from a run of the new design yet. The
+last run of `.ci/run` on a clean clone with the weak-inversion mirror
+(1,855 s on 8 cores) gave SIGNOFF PASS on `signoff/wacrssi.toml`, every row
+met on the extracted core (main 0.26 % at tt, gain error over each range at
+most 0.58 % and 0.40 % on 20 samples at three corners, deviation from the
+line at most 0.18 %, settling_high 0.84 us at ff_hot), while
+`signoff/core.toml` stopped on a time-out of its core bench at ss_cold; that
+bench's limit was then raised to 90 minutes, which no run has tried yet. The
+new figures are in the datasheet's sections on the gain over each range and
+supply order, and the open items in [signoff/pending](signoff/pending).
+
 The figures below come from one run of `.ci/run` on a clean clone (named "CI"
 in the tables), which took 1,624 s on 8 cores (with `make cal` running beside it). In every bench of
 `signoff/wacrssi.toml` the three core leaves (rgc_input, mirror and
