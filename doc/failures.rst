@@ -303,3 +303,38 @@ fell to 5.4 uA (sequence bench, five samples, three corners, schematic
 shifters). The shifter holds its last state if vddd falls while vdd stays up,
 until leakage lifts ``logic_off`` (about 4 ms at ff_hot), because a faster
 detector would draw static current.
+
+The weak-inversion mirror's first cuts
+--------------------------------------
+
+- With dout at G the divider had only 48 mV across it at OUT = 1.3 V at
+  ss_cold, and the top of each range bent (0.92 % from the line). vcn2 was
+  raised by about 0.2 V through the length of its diode in the bias cell.
+- The first replica stack charged the divider's gate line (about 5 pF with
+  the trim array's wiring on the extracted core) with under 1 uA, so
+  settling_high read 1.31 us at ff_hot. The stack was made three times wider
+  (0.84 us in CI).
+- After the mirror changed, the channel_code references sat one code off at
+  every case. They were placed again from run-mode operating points of the
+  extracted core at tt.
+- The mirror_op bench's first point at 50 nA did not converge at tt, and the
+  model bench's first step did not converge under the short trim group
+  fault. mirror_op now steps down from 2 uA, and the model's decks carry a
+  1 Tohm shunt on every node.
+- The core bench on the per-finger extraction of the new core ran past the
+  30 minutes allowed at ss_cold, because every point needs gmin stepping.
+  Its limit was raised to 90 minutes, which has not been run yet.
+
+Slips in the redrawn mirror
+---------------------------
+
+- The cascodes' gate stripes rose through the first replica block's straps
+  and shorted vdd and range_h to vdiv. Blocks now sit above the routing
+  channel, and no switch terminal may sit on a rising stripe.
+- Leaf ports were joined by name, so the trim array's vcn1 port met the
+  mirror's vcn1 and not vdiv. The core now pairs ports through the nets that
+  core.spice gives them.
+- DRC found single-via source straps under the minimum metal2 area, a wide
+  PMOS farther than 20 um from a well tie, and block lines farther than
+  20 um from a substrate tap. The straps are taller, a well tie runs along
+  the top of the PMOS row, and blocks have a tap every few lines.
