@@ -30,8 +30,14 @@ rtb1 vdd trim_b1 1k
 rth0 0 trim_h0 1k
 rtb0 vdd trim_b0 1k
 
-* photodiode and adc input; the comparator's summing node idles at vdd
-ipd vdd in 50n
+* photodiode, swept from ilow to ihigh on a log scale by v(sweep)
+vsweep sweep 0 0
+vlow ilow 0 50n
+vhi ihigh 0 2u
+vpd vdd anode 0
+bpd anode in i = v(ilow) * pow(v(ihigh) / v(ilow), v(sweep))
+
+* adc input; the comparator's summing node idles at vdd
 rsum vdd sum 1k
 radc out adc 1k
 vadc adc 0 {vout}
@@ -40,26 +46,33 @@ xcore vdd 0 in vref out sum vcn1 vcn2 floor clamp range_h range_b cal_h cal_b
 + trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 g tcopy dout steer core
 
 .control
-op
+* one sweep a range, each starting where an operating point from zero converges fast (50 nA low,
+* 2 uA high); the per-finger extraction needs dynamic gmin stepping from zero at 100 uA, minutes at ss_cold
+dc vsweep 0 1 0.1
 let level = v(in)
-set in_low_50n = $&level
-alter ipd dc = 2u
-op
-let level = v(in)
-set in_low_2u = $&level
+let top = maximum(level)
+let bottom = minimum(level)
+set low_top = $&top
+set low_bottom = $&bottom
+let first = level[0]
+let last = level[10]
+set low_ends = "$&first $&last"
+alter vlow dc = 2u
+alter vhi dc = 100u
 let supply = v(vdd)
 alter vrangeh dc = $&supply
 alter vrangeb dc = 0
-op
+dc vsweep 0 1 0.1
 let level = v(in)
-set in_high_2u = $&level
-alter ipd dc = 100u
-op
-let level = v(in)
-set in_high_100u = $&level
-compose levels values $in_low_50n $in_low_2u $in_high_2u $in_high_100u
-let input_shift_mv = 1000 * (maximum(levels) - minimum(levels))
-echo "levels $in_low_50n $in_low_2u $in_high_2u $in_high_100u"
+compose levels values $low_top $low_bottom
+let top = maximum(level)
+let bottom = minimum(level)
+let top = max(top, maximum(levels))
+let bottom = min(bottom, minimum(levels))
+let input_shift_mv = 1000 * (top - bottom)
+let first = level[0]
+let last = level[10]
+echo "levels low $low_ends high $&first $&last"
 print input_shift_mv
 .endc
 

@@ -322,8 +322,12 @@ The weak-inversion mirror's first cuts
   fault. mirror_op now steps down from 2 uA, and the model's decks carry a
   1 Tohm shunt on every node.
 - The core bench on the per-finger extraction of the new core ran past the
-  30 minutes allowed at ss_cold, because every point needs gmin stepping.
-  Its limit was raised to 90 minutes, which has not been run yet.
+  30 minutes allowed at ss_cold. Each of its four operating points started
+  from zero, and the one at 100 uA in the high range spent minutes in
+  dynamic gmin stepping. The bench now sweeps each range on a log scale from
+  a point that converges at once from zero (50 nA low, 2 uA high), so every
+  other point starts from its neighbour's solution. It takes about a minute a
+  corner and judges eleven points a range instead of two.
 
 Slips in the redrawn mirror
 ---------------------------

@@ -182,7 +182,7 @@ reference pins saturate below vdd as a chip's own references do.
 | model | fits the real-number model's parameters at the corner (sweep slope through the zero-input output, bit weights and half-LSB element by operating points, offset, a time constant from each specified step), then compares the model's gain at 1 uA in the low range, run in Icarus, with the transistors' |
 | logic | the search's self-checking testbench and reset test in Icarus, deciding on the channel's real-number model: 10 cases with seeded untrimmed errors inside the span and 4 at the end stops |
 | flow | trim_sar through the kit's stock OpenROAD flow (`flow/run.sh`), then OpenSTA at the slow and fast Liberty corners with a 5 % derate |
-| core_dc | the drawn core alone (signoff/core.toml), extracted, with the bias cell: input node at 50 nA, 2 uA and 100 uA in both ranges |
+| core_dc | the drawn core alone (signoff/core.toml), per-finger extraction, with the bias cell: input node over both ranges, eleven points a range on a log scale, each point starting from its neighbour's solution |
 
 The trim bench decides each trial by an operating point. Where one does not
 converge, that trial is decided again by a transient of the comparator as the
