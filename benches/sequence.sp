@@ -43,14 +43,14 @@ ccmpload cmp 0 5f
 
 xdut vdd 0 vddd in vref ibias out iref_cal trim4 trim3 trim2 trim1 trim0 range_sel cal strobe equalize cmp wacrssi
 
-.save i(vsupply) i(vibias) i(vadc) v(vdd)
+.save i(vsupply) i(vibias) i(vadc) v(vdd) v(vddd)
 + v(xdut.cal_h) v(xdut.range_h) v(xdut.strobe_h) v(xdut.equalize_h)
 + v(xdut.trim_h4) v(xdut.trim_h3) v(xdut.trim_h2) v(xdut.trim_h1) v(xdut.trim_h0)
 * every node starts at zero, as in a power-up
 .tran 20n 220u uic
 
-* the supply current is taken once the bias and the input loop have settled on vdd, and
-* the output's settled value from the record's last 20 us
+* the supply current is taken once the bias and the input loop have settled on vdd, and the output
+* is held to an operating point with every supply up and the same code, solved on the same mismatch draw
 .control
 run
 let output = -i(vadc)
@@ -71,17 +71,33 @@ meas tran before avg output from=90u to=100u
 meas tran settled avg output from=200u to=220u
 meas tran late_high max output from=150u to=220u
 meas tran late_low min output from=150u to=220u
+let supply_end = v(vdd)[length(v(vdd)) - 1]
+let logic_end = v(vddd)[length(v(vddd)) - 1]
+let true_line_peak_pct = 100 * vecmax(line_peaks) / supply_end
+let cal_h_peak_pct = 100 * cal_peak / supply_end
 let supply_off_ua = 1e6 * supply_off
 let supply_off_peak_ua = 1e6 * supply_off_peak
-let cal_h_peak_pct = 100 * cal_peak / v(vdd)[length(v(vdd)) - 1]
-let true_line_peak_pct = 100 * vecmax(line_peaks) / v(vdd)[length(v(vdd)) - 1]
 let output_before_ua = 1e6 * before
 let output_settled_ua = 1e6 * settled
-let late_above = late_high - settled
-let late_below = settled - late_low
+set supply_end = $&supply_end
+set logic_end = $&logic_end
+set late_high = $&late_high
+set late_low = $&late_low
+print supply_off_ua supply_off_peak_ua cal_h_peak_pct true_line_peak_pct output_before_ua output_settled_ua
+
+* run mode at code 16 with both supplies up; alter sets each source's dc value, which the operating
+* point takes in place of the ramp's start, and leaves the mismatch draw as it is
+alter vsupply dc = $supply_end
+alter vbenchsupply dc = $supply_end
+alter vlogic dc = $logic_end
+alter vtrim4 dc = $logic_end
+op
+let reference = -i(vadc)
+let late_above = $late_high - reference
+let late_below = reference - $late_low
 compose late_errors values late_above late_below
-let late_error_pct = 100 * vecmax(late_errors) / settled
-print supply_off_ua supply_off_peak_ua cal_h_peak_pct true_line_peak_pct
-print output_before_ua output_settled_ua late_error_pct
+let late_error_pct = 100 * vecmax(late_errors) / reference
+let output_reference_ua = 1e6 * reference
+print output_reference_ua late_error_pct
 .endc
 .end

@@ -328,6 +328,11 @@ The weak-inversion mirror's first cuts
   a point that converges at once from zero (50 nA low, 2 uA high), so every
   other point starts from its neighbour's solution. It takes about a minute a
   corner and judges eleven points a range instead of two.
+- The sequence bench's output row read exactly 0 in all 15 runs, because it
+  held the record's last 70 us to their own mean, and once settled the
+  record repeats its solution to the last digit. The output is now held to a
+  run-mode operating point at the same code, solved after the transient on
+  the same mismatch draw (0.0002 to 0.0004 % at tt).
 
 Slips in the redrawn mirror
 ---------------------------
