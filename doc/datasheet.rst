@@ -107,8 +107,9 @@ capacitance, some with 50 ohm in series, and load the output with 1 kohm and
 Electrical characteristics
 --------------------------
 
-The figures below come from one run of ``.ci/run`` on a clean clone, named CI.
-That run simulated the three core leaves from their folded Magic extraction
+The figures below come from one run of ``.ci/run`` on a clean clone of commit
+da933af, named CI, which took 1,465 s on 8 cores and ended SIGNOFF PASS on
+both configurations. That run simulated the three core leaves from their folded Magic extraction
 and the bias cell, comparator and level shifters from their schematics with
 estimated wire loads, which the Source column calls "extracted core". The
 corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, slow passives)
@@ -125,25 +126,25 @@ gate nothing. Status is the sign-off's verdict on the row in that run.
 
 The noise figure is an estimate from ``.noise``, since ngspice has no periodic
 noise analysis, and is referred to the input by the channel's gain at 1 kHz.
-Referred by the gain at each frequency, the same runs give 30.7 nA at tt and
-17.1 to 52.7 nA over the corners (``shaped_input_noise_na`` in the noise
-bench's log), because the loop's bandwidth at 100 nA lies below 1 MHz. The
-figure includes the noise of the bench's IBIAS source, a PMOS mirror of kit
-devices. Split once by device at tt (a copy of the noise bench with ngspice's
-per-device summary), 36.6 % of the output noise power comes from that mirror,
-55.8 % from the bias cell and 7.7 % from the core, so the channel's own
-share is about 0.68 nA.
+Referred by the gain at each frequency the same runs give 88.5 nA at tt and
+43.9 to 151 nA over the corners (``shaped_input_noise_na`` in the noise
+bench's log, CI), because the loop's bandwidth at 100 nA lies below 1 MHz. The figure includes the noise of the
+bench's IBIAS source, a PMOS mirror of kit devices. Split by device at tt on
+the weak-inversion mirror (the noise bench's tt deck with ngspice's
+per-device summary, run once outside CI), 39.1 % of the output noise power
+comes from that mirror, 57.2 % from the bias cell and 4.2 % from the core
+(3.1 % the mirror, 0.8 % the input stage, 0.3 % the trim array), so the
+channel's own share is about 0.83 nA.
 
 Recovery from 200 us of darkness to 50 nA misses its 20 us goal at every
-corner, and the run-mode range change misses its 10 us goal at ss_cold and
-ff_hot, because after either event the divider's gate line settles through
+corner, and so does the run-mode range change its 10 us goal, because after either event the divider's gate line settles through
 the replica's current. The noise figure misses its 1 nA goal by about 7 %.
 These are stretch rows and gate nothing.
 
 The project rows hold the trim step, the comparator's output levels and the
 summing node in calibration, which the specification's rows do not reach.
 Two further rows of the same run check the search itself. With IREF_CAL at
-0.93 and 1.07 uA the search ended on codes 2 to 3 and 29 to 30 at every
+0.93 and 1.07 uA the search ended on codes 2 to 3 and on code 30 at every
 corner (trim_span bench, CI), and with IREF_CAL placed mid-step above codes 6,
 21 and 24 the whole channel found those codes at tt (channel_code bench,
 CI).
@@ -163,7 +164,8 @@ makes it.
 The trim span covers at least -7 % to +7 % of gain error, since the searches
 at IREF_CAL of 0.93 and 1.07 uA end inside it and never at an end stop. The
 whole channel, simulated without mismatch and calibrated by the search, ended
-at code 16 in both ranges at every corner (channel bench, CI).
+at codes 16 and 17 (low and high range) at tt, 17 and 17 at ss_cold and 16
+and 16 at ff_hot (channel bench, CI).
 
 Gain error over each range
 --------------------------
@@ -192,8 +194,9 @@ The largest error after that one calibration is 0.79 % at the calibration
 currents and 0.89 % over both ranges (20 samples, vout 1.3 and 1.7 V,
 extracted core, CI), within the 1.5 % goal of the stretch row drift_range.
 
-The untrimmed errors of the samples spread over a few percent on either side
-of zero (the table above), and the span reaches past both ends: with IREF_CAL
+The untrimmed errors of the samples spread from -2.9 % to +2.0 % in the low
+range and from -2.2 % to +1.7 % in the high range (the table above), and the
+span reaches past both ends: with IREF_CAL
 at 0.93 and 1.07 uA the search ends within one code of codes 2 and 30 at every
 corner (trim_span bench, CI), so the span covers about -7 % to +7 % of gain
 error.
@@ -204,10 +207,10 @@ Supply order
 vdd and vddd may come up in either order. While vddd is absent every level
 shifter holds its true output low, so the channel rests in run mode in the
 low range at code 0 with the comparator off. With vdd up and vddd at 0 V the
-supply current is 6.9 to 7.1 uA, the highest control line stays under 0.002 %
-of vdd, and 50 us after vddd rises the output is within 0.001 % of its
-settled value (sequence bench, five mismatch samples, extracted core and
-schematic shifters, CI).
+supply current is 6.9 to 7.2 uA and the highest control line stays under
+0.002 % of vdd. From 50 us after vddd rises the output is within 0.0005 % of
+the run-mode operating point at the same code (sequence bench, five mismatch
+samples at each corner, extracted core and schematic shifters, CI).
 
 The comparator's decision noise at 1 uA in calibration, over the bandwidth
 of the 16-cycle wait, is 0.040 LSB rms at every corner (decision_noise bench,
@@ -254,27 +257,34 @@ below are the model's, fitted to the extracted core in the CI run.
 =============================== ========= ========= =========
 Parameter                       tt        ss_cold   ff_hot
 =============================== ========= ========= =========
-Gain at code 16, low range      1.00102   1.00033   1.00119
-Gain at code 16, high range     0.0200218 0.0200076 0.0200392
-Bit 0 to 4 weights (LSB)        1.03 2.07 1.04 2.09 1.03 2.06
-                                4.14 8.28 4.18 8.36 4.12 8.24
-                                16.49     16.64     16.43
-Half-LSB element (LSB)          0.516     0.521     0.533
-Offset, low range (nA)          0.189     0.159     0.026
-Offset, high range (nA)         0.004     0.003     0.021
-Time constant, low range (us)   0.661     0.546     0.750
-Time constant, high range (us)  0.0769    0.0716    0.0837
-Trim DNL (LSB)                  0.057     0.074     0.049
-Model gain error (%)            0.023     0.019     0.014
+Gain at code 16, low range      0.99751   0.99619   0.99671
+Gain at code 16, high range     0.019951  0.019925  0.019942
+Bit 0 to 4 weights (LSB)        1.03 2.06 1.04 2.09 1.02 2.05
+                                4.12 8.25 4.17 8.36 4.10 8.20
+                                16.44     16.63     16.36
+Half-LSB element (LSB)          0.514     0.521     0.530
+Offset, low range (nA)          0.184     0.151     0.715
+Offset, high range (nA)         0.010     0.007     0.347
+Time constant, low range (us)   0.812     0.679     0.883
+Time constant, high range (us)  0.134     0.107     0.185
+Trim DNL (LSB)                  0.050     0.073     0.041
+Model gain error (%)            0.003     0.010     0.086
 =============================== ========= ========= =========
 
-The LSB is 2/405 of the output at code 16. The bit weights read 3 to 4 %
+The LSB is 2/405 of the output at code 16. The bit weights read 2 to 4 %
 above their nominal values in both ranges, because the divider fingers whose
 drains sit at vdd carry a little more current than those at the steering
 node. The time constants are chosen so that a single pole reaches 1 % of its
 final value when the transistors do, for the two specified steps. The
-low-range response overshoots by about 20 %, so the model settles more
-smoothly than the circuit, but no later.
+low-range response overshoots by about 15 % of the step at tt, so the model
+settles more smoothly than the circuit, but no later.
+
+The offset is the output at zero input. At ff_hot it is 0.7 nA in the low
+range, and the model, a straight line through it, reads +1.1 % at 50 nA
+(``make cal``). The transistors at 50 nA at ff_hot read -0.02 to +0.37 %
+over the mismatch samples at their own codes (trim bench, CI), so the output
+at zero input does not carry over to 50 nA, and near the bottom of the low
+range at ff_hot the model overstates the error by about 1 %.
 
 ``make cal`` applies the codes that the search finds on the transistors to
 the model and sweeps both ranges. Its last record is in
@@ -309,8 +319,10 @@ Plots
 
 The plots are drawn by ``make plots``, which runs each bench at tt with
 ``signoff sim`` on the extracted core and the other blocks' schematics, as in
-the electrical characteristics. The figures quoted in the plots come from
-that run and not from CI.
+the electrical characteristics. The transfer, step, loop and trim step plots
+come from that run and not from CI. The calibration trace is the one that
+``make cal`` left, and the trimmed gain over each range is drawn from the CI
+run's trim folders.
 
 .. figure:: plot_transfer.png
 

@@ -46,7 +46,7 @@ PROJECT_ROWS = (
     ("sequence_supply", "Supply current before vddd rises", "vdd up, vddd at 0 V, 1 uA, {samples} mismatch samples"),
     ("sequence_cal_low", "cal_h while vddd is absent", "percent of vdd, {samples} mismatch samples"),
     ("sequence_lines_low", "Other true control lines while vddd is absent", "percent of vdd, {samples} mismatch samples"),
-    ("sequence_output", "Output error 50 us after vddd rises", "1 uA, {samples} mismatch samples"),
+    ("sequence_output", "Output error from 50 us after vddd rises", "1 uA, against the run-mode operating point at code 16, {samples} mismatch samples"),
     ("decision_noise", "Comparator decision noise", "1 uA in calibration, rms, estimated from .noise"),
     ("trim_step_spread", "Trim step, largest distance from its mean", "50 nA to 2 uA at the output device"),
     ("recovery_dark_50n", "Recovery from darkness to 50 nA", "output within 1 % after 200 us at zero input"),

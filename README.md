@@ -56,95 +56,103 @@ channel by `make cal` is recorded in [doc/calibration.rst](doc/calibration.rst).
 
 ## Results
 
-The tables below were made before the mirror was redesigned for weak
-inversion and have not been rebuilt from a run of the new design yet. The
-last run of `.ci/run` on a clean clone with the weak-inversion mirror
-(1,855 s on 8 cores) gave SIGNOFF PASS on `signoff/wacrssi.toml`, every row
-met on the extracted core (main 0.26 % at tt, gain error over each range at
-most 0.58 % and 0.40 % on 20 samples at three corners, deviation from the
-line at most 0.18 %, settling_high 0.84 us at ff_hot), while
-`signoff/core.toml` stopped on a time-out of its core bench at ss_cold; that
-bench's limit was then raised to 90 minutes, which no run has tried yet. The
-new figures are in the datasheet's sections on the gain over each range and
-supply order, and the open items in [signoff/pending](signoff/pending).
-
-The figures below come from one run of `.ci/run` on a clean clone (named "CI"
-in the tables), which took 1,624 s on 8 cores (with `make cal` running beside it). In every bench of
-`signoff/wacrssi.toml` the three core leaves (rgc_input, mirror and
-trim_array) are simulated from their folded Magic extractions and the bias
-cell, comparator and level shifters from their schematics with estimated wire
-loads, which the Source column calls "extracted core". Each figure is the worst
-over the corners tt, ss_cold (ss, 3.0 V, -40 C) and ff_hot (ff, 3.6 V, 85 C)
-and over the listed conditions.
+The figures below come from one run of `.ci/run` on a clean clone of commit
+da933af (named "CI" in the tables), which took 1,465 s on 8 cores and
+180 CPU-minutes and ended SIGNOFF PASS on both `signoff/wacrssi.toml` and
+`signoff/core.toml`. In every bench of `signoff/wacrssi.toml` the three core
+leaves (rgc_input, mirror and trim_array) are simulated from their folded
+Magic extractions and the bias cell, comparator and level shifters from their
+schematics with estimated wire loads, which the Source column calls
+"extracted core". Each figure is the worst over the corners tt, ss_cold (ss,
+3.0 V, -40 C) and ff_hot (ff, 3.6 V, 85 C) and over the listed conditions and
+mismatch samples. The datasheet's tables give the least, typical and greatest
+value of every row from the same run.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
-| main_tt: whole channel, calibrated by its own search, worst of 1 uA low and 50 uA high | 1.5 % | 0.092 % | tt | extracted core, CI, channel bench |
-| main: the same at every corner | 1.5 % | 0.095 % | ff_hot | extracted core, CI, channel bench |
-| input_shift: input node movement, 50 nA to 100 uA, both ranges | 20 mV | 4.56 mV | ff_hot | extracted core, CI, input_dc bench |
-| gain_error_trimmed_low: 1 uA, 20 mismatch samples, vout 1.3 and 1.7 V | 1.5 % | 0.45 % | tt, sample 20 | extracted core, CI, trim bench |
-| gain_error_trimmed_high: 50 uA, the same samples | 1.5 % | 0.32 % | tt, sample 6 | extracted core, CI, trim bench |
-| nonlinearity_low: deviation from the best-fit line, percent of reading | 1 % | 0.081 % | ff_hot, vout 1.3 V | extracted core, CI, input_dc bench |
-| nonlinearity_high | 1 % | 0.085 % | ff_hot, vout 1.3 V | extracted core, CI, input_dc bench |
-| settling_low: 100 nA to 1 uA from 2 pF, to 1 % | 10 us | 3.39 us | ff_hot | extracted core, CI, settle bench |
-| settling_high: 10 to 100 uA from 2 pF, to 1 % | 1 us | 0.378 us | ff_hot | extracted core, CI, settle bench |
-| zero_input_output: untrimmed, both ranges | 5 nA | 0.19 nA | tt | extracted core, CI, zero bench |
+| main_tt: whole channel, calibrated by its own search, worst of 1 uA low and 50 uA high | 1.5 % | 0.259 % | tt | extracted core, CI, channel bench |
+| main: the same at every corner | 1.5 % | 0.259 % | tt | extracted core, CI, channel bench |
+| input_shift: input node movement, 50 nA to 100 uA, both ranges | 20 mV | 4.42 mV | ff_hot | extracted core, CI, input_dc bench |
+| gain_error_trimmed_low: 1 uA, 20 mismatch samples, vout 1.3 and 1.7 V | 1.5 % | 0.30 % | ss_cold, sample 14 | extracted core, CI, trim bench |
+| gain_error_trimmed_high: 50 uA, the same samples | 1.5 % | 0.28 % | ss_cold, sample 7 | extracted core, CI, trim bench |
+| nonlinearity_low: deviation from the best-fit line, percent of reading | 1 % | 0.110 % | ss_cold, vout 1.3 V | extracted core, CI, input_dc bench |
+| nonlinearity_high | 1 % | 0.118 % | ss_cold, vout 1.3 V | extracted core, CI, input_dc bench |
+| settling_low: 100 nA to 1 uA from 2 pF, to 1 % | 10 us | 3.97 us | ff_hot | extracted core, CI, settle bench |
+| settling_high: 10 to 100 uA from 2 pF, to 1 % | 1 us | 0.835 us | ff_hot | extracted core, CI, settle bench |
+| zero_input_output: untrimmed, both ranges | 5 nA | 0.71 nA | ff_hot | extracted core, CI, zero bench |
 | quiescent_current: zero input, comparator off, the 1 uA of IBIAS included | 100 uA | 5.03 uA | tt | extracted core, CI, iq bench |
-| loop_phase_margin: 50 nA to 100 uA, both ranges, 0.5 and 2 pF | 45 deg | 63.4 deg | ff_hot, 2 pF | extracted core, CI, loop bench |
-| startup: output within 1 % after a 10 us supply ramp | 50 us | 13.5 us | ss_cold | extracted core, CI, startup bench |
-| model_gain: the model's gain against the transistors at 1 uA, low range | 1 % | 0.023 % | tt | model fitted to the extracted core, CI, model bench |
+| loop_phase_margin: 50 nA to 100 uA, both ranges, 0.5 and 2 pF | 45 deg | 61.8 deg | ff_hot, 2 pF | extracted core, CI, loop bench |
+| startup: output within 1 % after a 10 us supply ramp | 50 us | 25.2 us | ss_cold | extracted core, CI, startup bench |
+| model_gain: the model's gain against the transistors at 1 uA, low range | 1 % | 0.086 % | ff_hot | model fitted to the extracted core, CI, model bench |
 | logic_bench: search testbench failures, deciding on the real-number model | 0 | 0 | Icarus | RTL and model, CI, logic bench |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus | RTL, CI, logic bench |
 | flow_violations: routing, antenna and design-rule violations after the stock flow | 0 | 0 | slow and fast Liberty | trim_sar routed, CI, flow bench |
 | flow_setup_slack: worst setup slack, 5 % derate | 0 ns | 298.9 ns | slow and fast Liberty | trim_sar routed, CI, flow bench |
 | flow_hold_slack: worst hold slack, 5 % derate | 0 ns | 0.120 ns | fast Liberty | trim_sar routed, CI, flow bench |
-| input_noise (stretch): 1 kHz to 1 MHz at 100 nA, 2 pF | 1 nA | 0.85 nA | tt | extracted core, CI, noise bench (estimate from .noise, the bench's reference mirrors included) |
-| trimmed gain, 0.5 % (stretch), both ranges | 0.5 % | 0.45 % | tt, sample 20 | extracted core, CI, trim bench |
+| input_noise (stretch): 1 kHz to 1 MHz at 100 nA, 2 pF | 1 nA | 1.067 nA, missed | ss_cold | extracted core, CI, noise bench (estimate from .noise, the bench's reference mirrors included) |
+| trimmed gain, 0.5 % (stretch), both ranges | 0.5 % | 0.30 % | ss_cold, sample 14 | extracted core, CI, trim bench |
 
 The project's own rows hold the design to cases that the specification's rows
 do not reach.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
+| gain_error_range_low: after trim at 50 nA, 200 nA, 1 uA and 2 uA, 20 samples, vout 1.3 and 1.7 V | 1.5 % | 0.58 % | ss_cold, sample 14 | extracted core, CI, trim bench |
+| gain_error_range_high: after trim at 2, 10, 50 and 100 uA, the same samples | 1.5 % | 0.40 % | ss_cold, sample 8 | extracted core, CI, trim bench |
+| deviation_range_low, deviation_range_high: from the line through those points, with mismatch | 1 % | 0.18 % | ss_cold, sample 2 | extracted core, CI, trim bench |
+| drift_range (stretch): both ranges at -40 and 85 C with the codes found at 27 C | 1.5 % | 0.89 % | tt, sample 9 | extracted core, CI, trim bench |
+| drain_match: output device's drain against unit 0's, both ranges' sweeps | 20 mV | 2.6 mV | ff_hot | extracted core, CI, input_dc bench |
+| g_leakage: current out of G through the idle units, low range at 50 nA | 50 pA | 10.2 pA | ff_hot | extracted core, CI, mirror_op bench |
+| unit_inversion, output_inversion: inversion coefficient at 2 uA a unit | 0.1 | 0.093 | ss_cold | extracted core, CI, mirror_op bench |
+| sequence_supply: supply current with vdd up and vddd at 0 V, 5 samples | 100 uA | 7.15 uA | ff_hot, sample 5 | extracted core, CI, sequence bench |
+| sequence_cal_low, sequence_lines_low: control lines while vddd is absent, percent of vdd | 5 % | 0.0015 % | ff_hot, sample 2 | extracted core, CI, sequence bench |
+| sequence_output: output from 50 us after vddd rises against the run-mode operating point | 1 % | 0.0005 % | tt, sample 3 | extracted core, CI, sequence bench |
+| decision_noise: noise at the summing node over the comparator's bandwidth, rms | 0.25 LSB | 0.040 LSB | tt | extracted core, CI, decision_noise bench (estimate from .noise) |
 | sum_peak: comparator's summing node over the whole calibration, percent of vdd | 103 % | 100.3 % | ss_cold | extracted core, CI, channel bench |
-| trim_span_bottom: codes from code 2 with IREF_CAL at 0.93 uA, both ranges | 1 | 1 | ss_cold (0 at tt and ff_hot) | extracted core, CI, trim_span bench |
-| trim_span_top: codes from code 30 with IREF_CAL at 1.07 uA, both ranges | 1 | 1 | every corner | extracted core, CI, trim_span bench |
+| trim_span_bottom: codes from code 2 with IREF_CAL at 0.93 uA, both ranges | 1 | 1 | every corner | extracted core, CI, trim_span bench |
+| trim_span_top: codes from code 30 with IREF_CAL at 1.07 uA, both ranges | 1 | 0 | every corner | extracted core, CI, trim_span bench |
 | channel_code_order: codes from 6, 21 and 24 with IREF_CAL mid-step above each | 0 | 0 | tt | extracted core, CI, channel_code bench |
-| trim_step_spread: trim step's distance from its mean, 50 nA to 2 uA | 10 % | 1.42 % | ss_cold | extracted core, CI, trim_step bench |
-| trim_dnl: largest distance of a one-code trim step from the mean step, both ranges, no mismatch | 0.25 LSB | 0.074 LSB | ss_cold | model run at all 32 codes, fitted to the extracted core, CI, model bench |
-| half_element_low, half_element_high: gain given up by the half-LSB element in calibration | 0.4 to 0.6 LSB | 0.516 to 0.533 LSB | ff_hot (highest) | model fitted to the extracted core, CI, model bench |
-| model_points: model against the transistors at the fitted codes and in calibration | 0.1 % | 0.040 % | ss_cold | model and extracted core, CI, model bench |
-| model_zero: model against the transistors at zero input | 0.001 nA | 2e-11 nA | ss_cold | model and extracted core, CI, model bench |
-| model_settling: model's 1 % settling time against the transistors' | 2 % | 0.27 % | tt | model and extracted core, CI, model bench |
+| trim_step_spread: trim step's distance from its mean, 50 nA to 2 uA | 10 % | 1.17 % | ss_cold | extracted core, CI, trim_step bench |
+| trim_dnl: largest distance of a one-code trim step from the mean step, both ranges, no mismatch | 0.25 LSB | 0.073 LSB | ss_cold | model run at all 32 codes, fitted to the extracted core, CI, model bench |
+| half_element_low, half_element_high: gain given up by the half-LSB element in calibration | 0.4 to 0.6 LSB | 0.514 to 0.530 LSB | ff_hot (highest) | model fitted to the extracted core, CI, model bench |
+| model_points: model against the transistors at the fitted codes and in calibration | 0.1 % | 0.060 % | ff_hot | model and extracted core, CI, model bench |
+| model_zero: model against the transistors at zero input | 0.001 nA | 4e-11 nA | ff_hot | model and extracted core, CI, model bench |
+| model_settling: model's 1 % settling time against the transistors' | 2 % | 0.16 % | ss_cold | model and extracted core, CI, model bench |
 | comparator_high_level: comparator output high, percent of vddd | at least 90 % | 100 % | every corner | extracted core, CI, cmp_level bench |
 | comparator_peak: comparator output peak, percent of vddd | 110 % | 105.9 % | tt | extracted core, CI, cmp_level bench |
 | comparator_low_level | 100 mV | 0.00002 mV | ff_hot | extracted core, CI, cmp_level bench |
-| recovery_dark_50n (stretch): output within 1 % after 200 us of darkness, then 50 nA | 20 us | 36.3 us, missed | ff_hot | extracted core, CI, recovery_low bench |
-| recovery_dark_100u (stretch): the same, then 100 uA in the high range | 20 us | 0.63 us | ff_hot | extracted core, CI, recovery bench |
-| range_change (stretch): run-mode change from the low to the high range at 2 uA | 10 us | 8.65 us | ff_hot | extracted core, CI, recovery bench |
+| recovery_dark_50n (stretch): output within 1 % after 200 us of darkness, then 50 nA | 20 us | 59.0 us, missed | ff_hot | extracted core, CI, recovery_low bench |
+| recovery_dark_100u (stretch): the same, then 100 uA in the high range | 20 us | 3.2 us | ff_hot | extracted core, CI, recovery bench |
+| range_change (stretch): run-mode change from the low to the high range at 2 uA | 10 us | 19.8 us, missed | ss_cold | extracted core, CI, recovery bench |
 
 Four planted faults, each a patch that sign-off applies to a copy, are caught
 in CI. A compensation capacitor drawn 2.7 um square instead of 27 um fails
-loop_phase_margin. A bit-4 trim group drawn with 31 fingers instead of 32
-moves that bit's weight, as the model bench prints it, from 16.49 to 16.02 LSB
-at tt and fails trim_dnl (0.55 LSB at tt, 0.54 to 0.56 LSB over the corners).
-An inverted decision in the search fails logic_bench (64 failed checks), and a
-missing tail-copy strap in the core fails its LVS.
+loop_phase_margin (-3.1 deg at ss_cold with 2 pF). A bit-4 trim group drawn
+with 31 fingers instead of 32 moves that bit's weight, as the model bench
+prints it, from 16.44 to 15.96 LSB at tt and fails trim_dnl (0.54 LSB at tt,
+0.53 to 0.56 LSB over the corners). An inverted decision in the search fails
+logic_bench (70 failed checks), and a missing tail-copy strap in the core
+fails its LVS.
 
 The drawn core itself, in `signoff/core.toml`, passes the kit's DRC and LVS
 against `netlist/core.spice`, its planted layout fault is caught by LVS, and
-its own row core_input_shift reads at most 4.57 mV (ff_hot) on the
-per-finger extraction (CI). The core is 565.7 um by 148.3 um (83,897 um2).
+its own row core_input_shift reads at most 4.42 mV (ff_hot) on the
+per-finger extraction, eleven points a range (CI). The core is 398.2 um by
+595.4 um (237,120 um2), over the plan's 0.15 mm2, which signoff/pending
+records.
 
-In the CI run the channel's search ended at code 16 in both ranges at every
-corner, as it did with the ideal reference sources of the earlier benches,
-since the channel is simulated without mismatch. Across the trim bench's
-mismatch samples the untrimmed errors spread from -4.5 % to +3.0 % in the low
-range and from -3.4 % to +3.7 % in the high range, and 28 trials in 20 of the
-120 runs were decided by a transient of the comparator. The span reaches past both
-ends of that spread at every corner: with IREF_CAL at 0.93 and 1.07 uA the
-search ended on codes 2 to 3 and 29 to 30, inside the span and never at an end
-stop, so the span covers at least -7 % to +7 % of gain error.
+In the CI run the channel, simulated without mismatch, calibrated itself to
+codes 16 and 17 (low and high range) at tt, 17 and 17 at ss_cold and 16 and
+16 at ff_hot. Across the trim bench's mismatch samples the untrimmed errors
+spread from -2.9 % to +2.0 % in the low range and from -2.2 % to +1.7 % in
+the high range, and 11 trials in 9 of the 120 runs were decided by a
+transient of the comparator. The span reaches past both ends of that spread
+at every corner: with IREF_CAL at 0.93 and 1.07 uA the search ended on codes
+2 to 3 and on code 30, inside the span and never at an end stop, so the span
+covers at least -7 % to +7 % of gain error.
+
+CI's 180 CPU-minutes are over its 120 CPU-minute aim, mostly in the trim
+bench's 120 runs, and signoff/pending records it.
 
 ## Testbenches
 
@@ -165,7 +173,7 @@ reference pins saturate below vdd as a chip's own references do.
 | trim | the search by operating points on each mismatch sample, reading the comparator's second stage, then the trimmed and untrimmed gain of each range, a DC sweep of each range at the code found (50 nA, 200 nA, 1 uA and 2 uA; 2, 10, 50 and 100 uA), and at tt the same sweeps at -40 and 85 C with the codes found at 27 C |
 | input_dc | DC sweeps of both ranges: input node movement, deviation from the best-fit line in percent of reading, and the largest distance between the output device's drain and unit 0's |
 | mirror_op | operating points of the mirror: current out of G through the idle units at 50 nA in the low range, and the inversion coefficients of unit 0 and the output device at 2 uA from gm, gmb and Id |
-| sequence | vdd ramped with vddd held at 0 V for 100 us, then vddd: supply current and control lines while vddd is absent, and the output 50 us after it rises |
+| sequence | vdd ramped with vddd held at 0 V for 100 us, then vddd: supply current and control lines while vddd is absent, and the output from 50 us after vddd rises against a run-mode operating point at the same code |
 | decision_noise | noise at the comparator's summing node in calibration at 1 uA, over the bandwidth of the 16-cycle wait, referred to current and given in trim steps (an estimate from .noise) |
 | channel_code | the low range's calibration on the whole channel with IREF_CAL placed mid-step above codes 6, 21 and 24, which differ in every bit position |
 | trim_span | the trim bench's search with IREF_CAL at 0.93 and 1.07 uA, near the two ends of the span |
@@ -190,8 +198,8 @@ search makes it (equalized, released for the 16-cycle wait, then read), and
 the bench prints how many trials were so decided.
 
 The noise figure is referred to the input by the gain at 1 kHz, as is usual
-for optical receivers. Referred by the gain at each frequency it reads 30.7 nA
-at tt and 17.1 to 52.7 nA over the corners (CI), because the loop's bandwidth
+for optical receivers. Referred by the gain at each frequency it reads 88.5 nA
+at tt and 43.9 to 151 nA over the corners (CI), because the loop's bandwidth
 at 100 nA is below 1 MHz. The noise bench prints that figure as
 `shaped_input_noise_na`.
 
@@ -211,7 +219,7 @@ that are missed. `make plots` alone needs matplotlib, which it installs into
 
 | Command | What it does |
 |---|---|
-| `make cal` | calibrates the whole channel by its own search (channel bench, d_cosim) at tt, ss_cold and ff_hot, fits the model there, sweeps both ranges on the model with the codes found, and rewrites [doc/calibration.rst](doc/calibration.rst) (about 6 minutes on 6 cores) |
+| `make cal` | calibrates the whole channel by its own search (channel bench, d_cosim) at tt, ss_cold and ff_hot, fits the model there, sweeps both ranges on the model with the codes found, and rewrites [doc/calibration.rst](doc/calibration.rst) (4.4 minutes with its default three jobs on 8 cores) |
 | `make plots` | reruns the benches behind the datasheet's plots at tt and redraws `doc/plot_*.png`, with matplotlib installed from `doc/requirements.txt` into `build/venv` (needs `make cal` first for the calibration trace) |
 | `make tables RUN=build/signoff/wacrssi NAME=CI` | rewrites the datasheet's electrical and trim tables from a sign-off run folder |
 | `make test` | builds everything and runs the project's own tests (what CI runs) |
