@@ -152,7 +152,8 @@ at every corner: with IREF_CAL at 0.93 and 1.07 uA the search ended on codes
 covers at least -7 % to +7 % of gain error.
 
 CI's 180 CPU-minutes are over its 120 CPU-minute aim, mostly in the trim
-bench's 120 runs, and signoff/pending records it.
+bench's 120 runs, and signoff/pending records it. Runs of the same benches on
+this machine took 162 to 203 CPU-minutes and 1,331 to 1,637 s.
 
 ## Testbenches
 
