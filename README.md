@@ -132,7 +132,9 @@ with 31 fingers instead of 32 moves that bit's weight, as the model bench
 prints it, from 16.44 to 15.96 LSB at tt and fails trim_dnl (0.54 LSB at tt,
 0.53 to 0.56 LSB over the corners). An inverted decision in the search fails
 logic_bench (70 failed checks), and a missing tail-copy strap in the core
-fails its LVS.
+fails its LVS. logic_reset reads 0 in CI. Run once outside CI on copies of
+trim_sar with the reset of busy, cal_fault or code_low removed, the same
+testbench counted 2, 2 and 20 unknown output bits.
 
 The drawn core itself, in `signoff/core.toml`, passes the kit's DRC and LVS
 against `netlist/core.spice`, its planted layout fault is caught by LVS, and
