@@ -73,7 +73,7 @@ signoff: all
 
 # each block's shortest bench at the corners where the specification's ranges cross
 CROSSING_BENCHES := input_dc loop trim_step cmp_level zero startup
-CROSSING_CORNERS := ss_cold,ff_low_hot,ss_bcs,ff_wcs
+CROSSING_CORNERS := ss_cold,ff_low_hot,fs_low_hot,ss_bcs,ff_wcs
 
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 \

@@ -9,7 +9,7 @@
 vdd vdd 0 {vdd}
 vref vref 0 1.5
 xbiasref vdd ibias bench_reference current=1u
-xbias vdd 0 ibias vcn1 vcn2 floor clamp cmp_bias bias
+xbias vdd 0 ibias vcn1 vcn2 floor clamp cmp_bias vdd bias
 rcmpbias vdd cmp_bias 1meg
 
 * level-shifter outputs through their drive resistance: low range, code 16, run mode

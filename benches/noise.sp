@@ -5,6 +5,10 @@ input-referred noise, 100 nA in the low range with 2 pF, 1 kHz to 1 MHz
 * the adc resistor is made noiseless so that only the channel is referred to the input
 .param ramp=0 tramp=10u adcnoise=0
 
+* a start for the noise analysis's own operating point on the input loop's gate line; from zero
+* it can fall back to a transient op that ends with the loop off and G below ground
+.nodeset v(xdut.g)=0.39
+
 * The output noise is referred to the input by the passband gain (taken at 1 kHz),
 * as is usual for optical receivers. Dividing by the gain at each frequency instead
 * blows up above the loop's bandwidth, so that figure is printed under another name.

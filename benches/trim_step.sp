@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 * cascode gates from the bias cell, its other outputs idle at zero drain voltage
 xbiasref vdd ibias bench_reference current=1u
 .include reference.inc
-xbias vdd 0 ibias vcn1 vcn2 vdd 0 0 bias
+xbias vdd 0 ibias vcn1 vcn2 vdd 0 0 vdd bias
 
 * level shifter outputs through their drive resistance
 vth4 sh4 0 {vdd}

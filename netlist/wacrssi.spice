@@ -8,21 +8,21 @@
 xcore vdd vss in vref out sum vcn1 vcn2 floor clamp range_h range_b cal_h cal_b
 + trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 g tcopy dout steer core
 
-xbias vdd vss ibias vcn1 vcn2 floor clamp cmp_bias bias
+xbias vdd vss ibias vcn1 vcn2 floor clamp cmp_bias logic_off bias
 
 xcmp vdd vss vddd iref_cal sum cmp_bias cal_h cal_b equalize_h equalize_b
 + strobe_h strobe_b cmp comparator
 
 * level shifters
-xls_trim4 vdd vddd vss trim4 trim_h4 trim_b4 level_shifter
-xls_trim3 vdd vddd vss trim3 trim_h3 trim_b3 level_shifter
-xls_trim2 vdd vddd vss trim2 trim_h2 trim_b2 level_shifter
-xls_trim1 vdd vddd vss trim1 trim_h1 trim_b1 level_shifter
-xls_trim0 vdd vddd vss trim0 trim_h0 trim_b0 level_shifter
-xls_range vdd vddd vss range_sel range_h range_b level_shifter
-xls_cal vdd vddd vss cal cal_h cal_b level_shifter
-xls_strobe vdd vddd vss strobe strobe_h strobe_b level_shifter
-xls_equalize vdd vddd vss equalize equalize_h equalize_b level_shifter
+xls_trim4 vdd vddd vss trim4 trim_h4 trim_b4 logic_off level_shifter
+xls_trim3 vdd vddd vss trim3 trim_h3 trim_b3 logic_off level_shifter
+xls_trim2 vdd vddd vss trim2 trim_h2 trim_b2 logic_off level_shifter
+xls_trim1 vdd vddd vss trim1 trim_h1 trim_b1 logic_off level_shifter
+xls_trim0 vdd vddd vss trim0 trim_h0 trim_b0 logic_off level_shifter
+xls_range vdd vddd vss range_sel range_h range_b logic_off level_shifter
+xls_cal vdd vddd vss cal cal_h cal_b logic_off level_shifter
+xls_strobe vdd vddd vss strobe strobe_h strobe_b logic_off level_shifter
+xls_equalize vdd vddd vss equalize equalize_h equalize_b logic_off level_shifter
 
 * straps between the core's leaves, from magic's extraction of the drawn core less that of
 * its three leaves at tt; the straps that reach in, out, sum and the bias lines add under 1 fF,
@@ -58,6 +58,7 @@ xc_strobe_h strobe_h vss cparasitic c=10f
 xc_strobe_b strobe_b vss cparasitic c=10f
 xc_equalize_h equalize_h vss cparasitic c=10f
 xc_equalize_b equalize_b vss cparasitic c=10f
+xc_logic_off logic_off vss cparasitic c=20f
 
 * estimated wire loads, bias and signal lines
 xc_vcn1 vcn1 vss cparasitic c=20f

@@ -219,6 +219,16 @@ N 3420 240 3420 300 {lab=ncl}
 N 3420 300 3440 300 {lab=ncl}
 N 3480 80 3480 270 {lab=clamp}
 N 3480 80 3760 80 {lab=clamp}
+N 3900 -300 3920 -300 {lab=vdd}
+N 3920 -330 3920 -300 {lab=vdd}
+N 3900 -330 3920 -330 {lab=vdd}
+N 3900 -150 3920 -150 {lab=vdd}
+N 3900 -370 3900 -330 {lab=vdd}
+N 3900 -270 3900 -180 {lab=px7}
+N 3900 -120 3900 -60 {lab=logic_off}
+N 3900 -60 3980 -60 {lab=logic_off}
+N 3840 -300 3860 -300 {lab=pbot}
+N 3840 -150 3860 -150 {lab=vcp}
 C {iopin.sym} -150 -450 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -150 450 0 1 {name=p2 lab=vss}
 C {iopin.sym} -150 100 0 1 {name=p3 lab=ibias}
@@ -227,6 +237,7 @@ C {iopin.sym} 3760 40 0 0 {name=p5 lab=vcn2}
 C {iopin.sym} 3760 60 0 0 {name=p6 lab=floor}
 C {iopin.sym} 3760 80 0 0 {name=p7 lab=clamp}
 C {iopin.sym} 3760 0 0 0 {name=p8 lab=cmp_bias}
+C {iopin.sym} 3980 -60 0 0 {name=p9 lab=logic_off}
 T {ibias sees two stacked diodes, so the nmos mirrors start from the bench current alone} -150 -570 0 0 0.25 0.25 {}
 T {pmos cascodes sit at vcp, so the floor output works up to 0.2 V below vdd} -150 -540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 300 0 0 {name=MN1 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -303,3 +314,12 @@ C {lab_wire.sym} 2220 245 0 1 {name=l25 lab=nx5}
 C {lab_wire.sym} 2640 -250 0 1 {name=l26 lab=px5}
 C {lab_wire.sym} 3060 -250 0 1 {name=l27 lab=px6}
 C {lab_wire.sym} 3060 240 0 1 {name=l28 lab=ncl}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3880 -300 0 0 {name=MP13 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about 55 nA onto the shifters' logic_off line, 1/20 of the reference} 3950 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3880 -150 0 0 {name=MP14 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode at vcp} 3950 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3900 -370 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 3920 -150 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 3840 -300 0 0 {name=l31 lab=pbot}
+C {lab_pin.sym} 3840 -150 0 0 {name=l32 lab=vcp}
+C {lab_wire.sym} 3900 -250 0 1 {name=l33 lab=px7}

@@ -130,7 +130,8 @@ N 1820 -500 1960 -500 {lab=vdd}
 N 1960 -500 2060 -500 {lab=vdd}
 N 2060 -500 2120 -500 {lab=vdd}
 N 2120 -500 2320 -500 {lab=vdd}
-N 2320 -500 2820 -500 {lab=vdd}
+N 2320 -500 2460 -500 {lab=vdd}
+N 2460 -500 2820 -500 {lab=vdd}
 N 2820 -500 3020 -500 {lab=vdd}
 N 3020 -500 3520 -500 {lab=vdd}
 N 3520 -500 3820 -500 {lab=vdd}
@@ -314,7 +315,7 @@ N 2320 10 2320 60 {lab=stage2}
 N 2320 60 2320 120 {lab=stage2}
 N 2520 60 2520 320 {lab=stage2}
 N 2320 60 2520 60 {lab=stage2}
-N 2320 10 2620 10 {lab=stage2}
+N 2580 10 2620 10 {lab=latch_in}
 N 2620 -30 2620 10 {lab=stage2}
 N 2620 10 2620 50 {lab=stage2}
 N 2620 -90 2660 -90 {lab=m1}
@@ -346,9 +347,8 @@ N 3160 110 3200 110 {lab=m1}
 N 3200 -300 3200 -90 {lab=m1}
 N 2660 -300 3200 -300 {lab=m1}
 N 2660 -300 2660 -90 {lab=m1}
-N 2820 -120 3230 -120 {lab=m2}
-N 3230 -120 3230 10 {lab=m2}
-N 3230 10 3320 10 {lab=m2}
+N 3160 10 3230 10 {lab=m3}
+N 3230 10 3320 10 {lab=m3}
 N 3320 -30 3320 10 {lab=m2}
 N 3320 10 3320 50 {lab=m2}
 N 3320 -90 3360 -90 {lab=q1}
@@ -402,6 +402,16 @@ N -150 320 -70 320 {lab=equalize_h}
 N -150 350 -70 350 {lab=equalize_b}
 N -150 380 -70 380 {lab=strobe_h}
 N -150 410 -70 410 {lab=strobe_b}
+N 2460 -420 2480 -420 {lab=vdd}
+N 2480 -450 2480 -420 {lab=vdd}
+N 2460 -450 2480 -450 {lab=vdd}
+N 2460 -500 2460 -450 {lab=vdd}
+N 2400 -420 2420 -420 {lab=stage2}
+N 2460 -390 2460 -330 {lab=latch_in}
+N 2460 -300 2480 -300 {lab=vss}
+N 2480 -300 2480 -270 {lab=vss}
+N 2460 -270 2480 -270 {lab=vss}
+N 2400 -300 2420 -300 {lab=nbias}
 C {iopin.sym} -150 -500 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -150 500 0 1 {name=p2 lab=vss}
 C {iopin.sym} 4400 -440 0 0 {name=p3 lab=vddd}
@@ -538,3 +548,12 @@ C {lab_pin.sym} -70 320 0 1 {name=l56 lab=equalize_h}
 C {lab_pin.sym} -70 350 0 1 {name=l57 lab=equalize_b}
 C {lab_pin.sym} -70 380 0 1 {name=l58 lab=strobe_h}
 C {lab_pin.sym} -70 410 0 1 {name=l59 lab=strobe_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2440 -420 0 0 {name=MP20 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {latch input: the pair's low level is its tail, at the first latch inverter's trip point, so this stage gives the latch a full swing} 2500 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2440 -300 0 0 {name=MN19 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 -420 0 0 {name=l60 lab=stage2}
+C {lab_pin.sym} 2400 -300 0 0 {name=l61 lab=nbias}
+C {lab_pin.sym} 2480 -270 0 1 {name=l62 lab=vss}
+C {lab_wire.sym} 2460 -360 0 0 {name=l63 lab=latch_in}
+C {lab_pin.sym} 2580 10 0 0 {name=l64 lab=latch_in}
+T {slave takes m3, since the latch input inverts} 3240 -150 0 0 0.2 0.2 {}

@@ -100,18 +100,12 @@ N 880 -250 1300 -250 {lab=y}
 N 1020 -120 1020 -50 {lab=yb}
 N 1020 -50 1020 20 {lab=yb}
 N 1020 -50 1300 -50 {lab=yb}
-N 1520 -150 1540 -150 {lab=vdd}
-N 1540 -180 1540 -150 {lab=vdd}
-N 1520 -180 1540 -180 {lab=vdd}
-N 1520 -220 1520 -180 {lab=vdd}
-N 1460 -150 1480 -150 {lab=vdd}
-N 1520 -120 1520 -80 {lab=logic_off}
 N 1520 -80 1520 20 {lab=logic_off}
 N 1520 -80 1640 -80 {lab=logic_off}
 N 1640 -80 1760 -80 {lab=logic_off}
 N 1760 -80 1760 50 {lab=logic_off}
 N 1760 50 1780 50 {lab=logic_off}
-N 1640 -20 1640 10 {lab=vdd}
+N 1640 -200 1640 -80 {lab=logic_off}
 N 1460 50 1480 50 {lab=vddd}
 N 1520 50 1540 50 {lab=vss}
 N 1540 50 1540 80 {lab=vss}
@@ -128,6 +122,8 @@ C {iopin.sym} -100 300 0 1 {name=p3 lab=vss}
 C {iopin.sym} -100 -50 0 1 {name=p4 lab=a}
 C {iopin.sym} 1300 -250 0 0 {name=p5 lab=y}
 C {iopin.sym} 1300 -50 0 0 {name=p6 lab=yb}
+C {iopin.sym} 1640 -200 0 0 {name=p7 lab=logic_off}
+T {shared along the row, pulled up by the bias cell while MN6 is off} 1560 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 50 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {input inverter on vddd} 150 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -150 0 0 {name=MP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -145,21 +141,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -150 0 0 {name=MP5 l=0.45u w=2u ng=1 m=1 mod
 C {lab_wire.sym} 520 -50 0 0 {name=l1 lab=ab}
 C {lab_wire.sym} 760 -20 0 0 {name=l2 lab=hb}
 C {lab_wire.sym} 960 0 0 0 {name=l3 lab=h}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -150 0 0 {name=MP6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {held off, its leakage (50 pA at ff_hot, 40 times MN6's) keeps logic_off high while vddd is absent} 1560 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 50 0 0 {name=MN6 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {pulls logic_off low once vddd is up, narrow and long to leak 1 pA at ff_hot} 1360 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1640 -50 0 0 {name=C1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-T {37 fF to vdd lifts logic_off with a vdd ramp to about 0.9 of vdd,} 1660 -150 0 0 0.2 0.2 {}
-T {since below 85 C the leakage takes milliseconds} 1660 -125 0 0 0.2 0.2 {}
+T {pulls logic_off low once vddd is up, 6 uA at ss_cold against the bias cell's 58 nA} 1360 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 50 0 0 {name=MN7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {holds h low without vddd, so y is low and yb high;} 1860 100 0 0 0.2 0.2 {}
 T {outruns MP3 while hb is still rising, and adds under 0.1 ns to a switch} 1860 125 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 -220 0 1 {name=l4 lab=vdd}
-C {lab_pin.sym} 1460 -150 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 1640 10 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 1460 50 0 0 {name=l7 lab=vddd}
 C {lab_pin.sym} 1520 120 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} 1820 -20 0 1 {name=l9 lab=h}
 C {lab_pin.sym} 1820 120 0 1 {name=l10 lab=vss}
-C {lab_wire.sym} 1640 -80 0 0 {name=l11 lab=logic_off}
