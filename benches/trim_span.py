@@ -18,9 +18,11 @@ def main():
         os.makedirs(place, exist_ok=True)
         try:
             (found, outputs, trials), _ = trim.run(place, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                                   float(os.environ["SIGNOFF_VDD"]), irefcal=reference * 1e-6)
+                                                   float(os.environ["SIGNOFF_VDD"]), irefcal=reference * 1e-6,
+                                                   logic=float(os.environ["SIGNOFF_VDDD"]))
             codes = trim.figures_of(found, outputs, trials)
-        except RuntimeError as error:
+        except (RuntimeError, OSError, ValueError) as error:
+            trim.write_cpu_seconds(folder)
             sys.exit(f"{end} end: {error}")
         expected = expected_code(reference)
         for name in ("low", "high"):
@@ -28,6 +30,7 @@ def main():
         figures[f"{end}_expected_code"] = expected
         figures[f"{end}_miss"] = max(abs(codes[f"code_{name}"] - expected) for name in ("low", "high"))
 
+    trim.write_cpu_seconds(folder)
     for name, value in figures.items():
         print(f"{name} = {value}")
 

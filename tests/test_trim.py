@@ -120,15 +120,17 @@ class ParseLog(unittest.TestCase):
             with self.assertRaises(RuntimeError):
                 trim.retried(failures, {})
 
-    def test_range_entry_solves_only_what_changed(self):
+    def test_range_entry_solves_one_point(self):
         low = trim.equalized_start("low", 0, 1e-6)
         self.assertEqual(low.count("op"), 1)
-        high = trim.equalized_start("high", 1, 50e-6, (0, 1e-6))
-        self.assertEqual([line for line in high if line.startswith("alter ipd")],
-                         ["alter ipd dc = 2e-06", "alter ipd dc = 5e-06", "alter ipd dc = 1e-05", "alter ipd dc = 2e-05",
-                          "alter ipd dc = 5e-05"])
-        self.assertEqual(high.count("op"), 7)
+        self.assertFalse([line for line in low if line.startswith("alter ipd") or line.startswith("alter vrange")])
+        high = trim.equalized_start("high", 1, 50e-6, (0, 1e-6), ["xdut.g", "in"])
+        self.assertEqual([line for line in high if line.startswith("alter ipd")], ["alter ipd dc = 5e-05"])
+        self.assertEqual(high.count("op"), 1)
         self.assertIn("alter vrange dc = $&range_level", high)
+        # the point's values are kept and aimed at before equalize lets go
+        self.assertLess(high.index("op"), high.index("set start_high_1 = $&start_value"))
+        self.assertLess(high.index("alter vstart1 dc = $start_high_1"), high.index("alter @vequalize[pulse] = [ 0 $&logic_level 1 5n 5n 1u 1 ]"))
 
     def test_transient_levels(self):
         self.assertIn("tran 100n", trim.comparator_trial("v(x)"))
@@ -140,6 +142,105 @@ class ParseLog(unittest.TestCase):
         self.assertTrue(trim.failed_points("Note: transient op started\n"))
         self.assertTrue(trim.failed_points("doAnalyses: iteration limit reached\n"))
         self.assertFalse(trim.failed_points("Note: Starting dynamic gmin stepping\n"))
+
+
+FLAT_TOP = """* top
+.include leaf.inc
+vsupply vdd 0 3.3
+x1 vdd out cell w=2
+rload out 0 1k
+"""
+FLAT_LEAF = """.subckt cell a y w=1
+r1 a mid 1k
+x2 mid y stage
+.ends
+.subckt stage p q
+m1 q p inner inner nmos w=1u
++ l=1u
+rinner inner 0 1k
+.ends
+"""
+
+
+class Flattening(unittest.TestCase):
+    def test_nodes_take_ngspice_names(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "top.sp"), "w") as handle:
+                handle.write(FLAT_TOP)
+            with open(os.path.join(folder, "leaf.inc"), "w") as handle:
+                handle.write(FLAT_LEAF)
+            paths = [os.path.join(folder, "top.sp")]
+            self.assertEqual(trim.netlist_nodes(paths), ["out", "vdd", "x1.mid", "x1.x2.inner"])
+            self.assertEqual(trim.driven_nodes(paths), {"vdd"})
+            self.assertEqual(trim.start_nodes(paths), ["out", "x1.mid", "x1.x2.inner"])
+
+    def test_a_missing_netlist_fails(self):
+        with self.assertRaises(OSError):
+            trim.netlist_nodes(["/nonexistent/cells.spice"])
+
+    def test_moving_and_calibration_nodes(self):
+        for node in ("trim3", "xdut.trim_h0", "xdut.xls_trim4.hb", "xdut.xcore.xtrim.gv2", "xdut.xcmp.stage2", "xdut.equalize_b", "cal"):
+            self.assertTrue(trim.MOVING.search(node), node)
+        for node in ("xdut.xcore.xmirror.gl", "xdut.vcn1", "xbiasref.innerout", "xdut.xcmp.pbias", "xdut.xcmp.q2", "in"):
+            self.assertFalse(trim.MOVING.search(node), node)
+        for node in ("xdut.cal_b", "xdut.xcmp.pbias", "xdut.xls_cal.h", "xdut.xcore.xtrim.ghv"):
+            self.assertTrue(trim.CALIBRATION.search(node), node)
+        self.assertFalse(trim.CALIBRATION.search("xdut.range_h"))
+
+    def test_a_deck_needs_its_logic_level(self):
+        with self.assertRaises(ValueError):
+            trim.deck("h.spice", "c.spice", 3.3)
+
+
+# the summing node leans from its trip point by the code's error, 0.1 V a code, and the
+# comparator's output falls as it rises; the start node mid only rides along
+LEAN_CIRCUIT = """* search from starts on a known circuit
+vtrip trip 0 1.5
+rsum xdut.sum trip 1meg
+icode 0 xdut.sum 0
+rmid xdut.sum mid 1k
+rmidload mid 0 1g
+bstage xdut.xcmp.stage2 0 v = 1.65 * (1 - tanh(50 * (v(xdut.sum) - 1.5)))
+vadc x 0 0
+vsweepindex sweepindex 0 0
+"""
+
+
+def apply_lean(target):
+    return lambda vector: f"let lean_current = ({target} - {vector}) * 1e-7\nalter icode dc = $&lean_current"
+
+
+def run_lean_search(target):
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "lean.sp")
+        with open(path, "w") as handle:
+            handle.write(LEAN_CIRCUIT + trim.start_elements(["mid"]) + "\n")
+            handle.write(".control\nop\n" + "\n".join(trim.record_start(["mid"], "known") + trim.use_start(["mid"], "known")))
+            handle.write("\nset sum_level = 1.5\n")
+            handle.write(trim.search_block("known", trim.PROBE, 1.65, apply_lean(target), solve=lambda probe: trim.clamped_trial(probe, 3.3)))
+            handle.write(".endc\n.end\n")
+        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=60)
+    return trim.parse(done.stdout), done.stdout
+
+
+class SearchFromStarts(unittest.TestCase):
+    def test_codes_match_the_reference_search(self):
+        # the lean is read halfway to the low side, so trials just above the target lean the wrong
+        # way; they must still give the released point's answer
+        for target in (0.5, 7.5, 15.5, 16.5, 24.5, 31.5):
+            (found, _, trials), log = run_lean_search(target)
+            self.assertEqual(found.get("known"), measure.sar_code(lambda code: code > target), f"target {target}")
+            self.assertEqual(len(trials["known"]), 5)
+            for code, probe in trials["known"]:
+                level = (1.5 / 1e6 + (target - code) * 1e-7) / (1 / 1e6 + 1 / (1e9 + 1e3))
+                expected = 1.65 * (1 - math.tanh(50 * (level - 1.5)))
+                self.assertAlmostEqual(probe, expected, delta=1e-4, msg=f"target {target} code {code}")
+            self.assertEqual(trim.failed_points(log), [])
+
+    def test_clamps_carry_nothing_once_released(self):
+        lines = trim.start_elements(["mid"]).splitlines()
+        self.assertIn(f"vstartctl startctl 0 {trim.RELEASED}", lines)
+        self.assertTrue(any(line.startswith("bstart0 mid start0 ") and "v(startctl) < 0.5" in line for line in lines))
 
 
 # the photocurrent reaches the output at the code's gain (0.98 + 0.001 code), a fiftieth of it in the
@@ -320,6 +421,8 @@ class BenchOnACannedLog(unittest.TestCase):
     def run_bench(self, log, corner="tt", temperature="27"):
         folder = tempfile.mkdtemp()
         self.addCleanup(subprocess.run, ["rm", "-rf", folder])
+        for name in ("header.spice", "cells.spice"):
+            open(os.path.join(folder, name), "w").close()
         canned = os.path.join(folder, "canned.log")
         with open(canned, "w") as handle:
             handle.write(log)
@@ -328,7 +431,7 @@ class BenchOnACannedLog(unittest.TestCase):
             handle.write(f"#!/bin/sh\ncat {canned}\n")
         os.chmod(fake, os.stat(fake).st_mode | stat.S_IXUSR)
         environment = dict(os.environ, PATH=folder + os.pathsep + os.environ["PATH"], SIGNOFF_DIR=folder,
-                           SIGNOFF_CORNER=corner, SIGNOFF_TEMP=temperature, SIGNOFF_VDD="3.3",
+                           SIGNOFF_CORNER=corner, SIGNOFF_TEMP=temperature, SIGNOFF_VDD="3.3", SIGNOFF_VDDD="1.2",
                            SIGNOFF_HEADER=os.path.join(folder, "header.spice"), SIGNOFF_NETLIST=os.path.join(folder, "cells.spice"))
         done = subprocess.run([sys.executable, BENCH], env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                               text=True, timeout=60)
@@ -357,6 +460,10 @@ class BenchOnACannedLog(unittest.TestCase):
         self.assertEqual(rows[9].split()[:5], ["drift", "low", "-40", "13", "5e-08"])
         self.assertEqual([row.split()[0] for row in rows[1:]], ["trim"] * 8 + ["drift"] * 16)
         self.assertEqual(len(rows), 25)
+        with open(os.path.join(folder, trim.CPU_FILE)) as handle:
+            seconds = handle.read().splitlines()
+        self.assertEqual(len(seconds), 1)
+        self.assertGreaterEqual(float(seconds[0]), 0)
 
     def test_garbled_logs_fail_and_print_no_figure(self):
         good = self.canned()
