@@ -1,8 +1,10 @@
 import argparse
+import concurrent.futures
 import math
 import os
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -251,6 +253,25 @@ def report(results, command):
     return "\n".join(lines), misses
 
 
+def simulate_corner(sim, corner):
+    """The channel and model benches at one corner, in a folder of its own; returns the exit status."""
+    command = ["signoff", "sim", "signoff/wacrssi.toml", "channel", "model", "--corner", corner,
+               "--out", os.path.join(sim, corner), "-j", "1"]
+    print(f"corner {corner}: started", flush=True)
+    started = time.monotonic()
+    with open(os.path.join(sim, f"{corner}.log"), "w") as log:
+        status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+    outcome = "ended" if status == 0 else f"ended with exit status {status}, see {log.name}"
+    print(f"corner {corner}: {outcome} after {time.monotonic() - started:.0f} s", flush=True)
+    return status
+
+
+def simulate(sim, jobs):
+    """Every corner's benches, jobs corners at a time."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda corner: simulate_corner(sim, corner), CORNERS))
+
+
 def main():
     parser = argparse.ArgumentParser(description="whole-channel calibration at three corners, then a model sweep")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "cal"))
@@ -260,33 +281,30 @@ def main():
     options = parser.parse_args()
 
     sim = os.path.join(options.out, "sim")
-    command = ["signoff", "sim", "signoff/wacrssi.toml", "channel", "model", "--corner", ",".join(CORNERS),
-               "--out", sim, "-j", options.jobs]
-    os.makedirs(options.out, exist_ok=True)
+    os.makedirs(sim, exist_ok=True)
     if not options.reuse:
-        with open(os.path.join(options.out, "sim.log"), "w") as log:
-            subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        simulate(sim, int(options.jobs))
 
     results = {}
     for corner in CORNERS:
         try:
-            channel_dir = os.path.join(sim, "spec", "channel", corner)
-            model_dir = os.path.join(sim, "spec", "model", corner)
+            channel_dir = os.path.join(sim, corner, "spec", "channel", corner)
+            model_dir = os.path.join(sim, corner, "spec", "model", corner)
             channel = channel_result(os.path.join(channel_dir, "run.log"))
             trace = code_trace(os.path.join(channel_dir, "channel_trace.txt"))
             channel["converged"] = converged(channel, trace)
             os.makedirs(os.path.join(options.out, corner), exist_ok=True)
             with open(os.path.join(options.out, corner, "trace.txt"), "w") as handle:
                 handle.write("time_s range code\n")
-                for time, _, high, code in trace:
-                    handle.write(f"{time:.9e} {high} {code}\n")
+                for moment, _, high, code in trace:
+                    handle.write(f"{moment:.9e} {high} {code}\n")
             parameters = os.path.join(model_dir, "model_parameters.svh")
             points = run_sweep(os.path.join(options.out, corner), parameters,
                                (channel["code_low"], channel["code_high"]), model_tau(parameters))
             results[corner] = {"channel": channel, "sweep": sweep_figures(points)}
         except (OSError, ValueError, RuntimeError, subprocess.CalledProcessError) as error:
             results[corner] = {"error": str(error)}
-        print(corner, results[corner])
+        print(corner, results[corner], flush=True)
 
     text, misses = report(results, "make cal")
     with open(options.record, "w") as handle:

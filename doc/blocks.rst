@@ -16,19 +16,21 @@ bias
 
 Bias generator fed by the 1 uA reference current at ``ibias``.
 
-======== ========= =========================================================
-Port     Direction Function
-======== ========= =========================================================
-vdd      supply    analog supply
-vss      supply    ground
-ibias    input     1 uA sourced into the pin by the bench
-vcn1     output    gate of the replica feed's cascode, and the level the idle
-                   units' drains are pulled to in the low range
-vcn2     output    gate voltage of the two steering cascodes, near 1.73 V
-floor    output    about 20 nA sourced into the OTA tail
-clamp    output    a few nA sunk from the clamp replica in rgc_input
-cmp_bias output    about 1 uA sunk from the comparator's bias diode
-======== ========= =========================================================
+========== ========= =========================================================
+Port       Direction Function
+========== ========= =========================================================
+vdd        supply    analog supply
+vss        supply    ground
+ibias      input     1 uA sourced into the pin by the bench
+vcn1       output    gate of the replica feed's cascode, and the level the idle
+                     units' drains are pulled to in the low range
+vcn2       output    gate voltage of the two steering cascodes, near 1.73 V
+floor      output    about 20 nA sourced into the OTA tail
+clamp      output    a few nA sunk from the clamp replica in rgc_input
+cmp_bias   output    about 1 uA sunk from the comparator's bias diode
+logic_off  output    about 55 nA sourced into the level shifters' shared
+                     ``logic_off`` line (1/20 of the PMOS reference, cascoded)
+========== ========= =========================================================
 
 rgc_input
 ---------
@@ -158,27 +160,35 @@ vdd, so the source of IREF_CAL must stay saturated there. While the output is
 below IREF_CAL the summing node rises until that source leaves saturation,
 which keeps it under vdd.
 
+The latch is driven through a PMOS common-source stage on ``stage2`` (net
+``latch_in``) with a 1 uA load, because the second stage's low level is its
+tail node, near the trip point of the latch's first inverter. Driven from
+``stage2`` directly, a low decision left the transparent master in its linear
+region, where it flipped back and forth as the tail drifted.
+
 level_shifter
 -------------
 
-===== ========= ============================================================
-Port  Direction Function
-===== ========= ============================================================
-vdd   supply    analog supply
-vddd  supply    logic supply
-vss   supply    ground
-a     input     vddd-level input
-y     output    vdd-level copy of a
-yb    output    vdd-level complement of a
-===== ========= ============================================================
+=========== ========= ============================================================
+Port        Direction Function
+=========== ========= ============================================================
+vdd         supply    analog supply
+vddd        supply    logic supply
+vss         supply    ground
+a           input     vddd-level input
+y           output    vdd-level copy of a
+yb          output    vdd-level complement of a
+logic_off   inout     line shared by the row, pulled up by the bias cell
+=========== ========= ============================================================
 
-A net on vdd, ``logic_off``, is held low through a long NMOS whose gate is
-vddd. Without vddd a MIM capacitor to vdd lifts it as vdd ramps and the
-leakage of an off PMOS holds it there, and it turns on an NMOS that holds the
-latch with y low and yb high. With vddd absent every shifter therefore
-selects run mode, the low range, code 0 and the comparator off, and draws
-under 0.4 nA at ff_hot. If vddd falls while vdd stays up, a shifter keeps its
-last state until leakage lifts ``logic_off``, about 4 ms at ff_hot.
+Every shifter of the row pulls the shared ``logic_off`` line low through a
+long NMOS whose gate is vddd, against the 55 nA that the bias cell sources
+into it (one shifter sinks 6.4 uA at ss_cold with vddd at 1.08 V). Without
+vddd the bias current lifts the line to vdd, and it turns on an NMOS in each
+shifter that holds the latch with y low and yb high. With vddd absent every
+shifter therefore selects run mode, the low range, code 0 and the comparator
+off. If vddd falls while vdd stays up, ``cal_h`` falls within 1.3 us at every
+corner (logic_loss bench).
 
 core and wacrssi
 ----------------

@@ -212,6 +212,13 @@ supply current is 6.9 to 7.2 uA and the highest control line stays under
 the run-mode operating point at the same code (sequence bench, five mismatch
 samples at each corner, extracted core and schematic shifters, CI).
 
+If vddd is lost while vdd stays up, even during a calibration, the bias cell's
+55 nA pull-up on the shifters' shared off line returns them to the same state.
+``cal_h`` is low within 1.3 us and the output is back within 1 % of the
+run-mode output at code 0 within 2.6 us of the start of a 1 us fall of vddd
+(logic_loss bench at tt, ss_cold and ff_hot, extracted core and schematic
+shifters).
+
 The comparator's decision noise at 1 uA in calibration, over the bandwidth
 of the 16-cycle wait, is 0.040 LSB rms at every corner (decision_noise bench,
 an estimate from .noise, CI).

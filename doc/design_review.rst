@@ -640,3 +640,78 @@ ngspice runs on the extracted core at three corners.
        range figures include the calibration's shunt error of 0.08 % at
        1 uA and 0.03 % at 50 uA.
      - rows gain_error_range_low and gain_error_range_high
+
+Findings on the weak-inversion mirror's cost and supply events
+--------------------------------------------------------------
+
+The landing of the weak-inversion mirror was reviewed by a reviewer with no
+part in it, from the netlists, the settle records at three corners, a noise
+breakdown at tt and the core's layout, and from runs of the whole channel
+with four mismatch draws, two cross corners, a 2 ms supply ramp and a loss of
+vddd during calibration. The rows below are the findings on CI's cost, runs
+that stop and supply events. The findings on settling, noise and the core's
+area are answered with the margins and the drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 57
+     - core.toml's core_dc bench took 29 minutes at ss_cold, because each of
+       its four operating points on the 3,124-device per-finger extraction
+       needed dynamic gmin stepping. It was CI's critical path.
+     - serious
+     - The bench sweeps each range on a log scale from a point that
+       converges at once (50 nA low, 2 uA high), so every other point starts
+       from its neighbour. It takes about 2 minutes a corner and judges
+       eleven points a range. The first point of each sweep still starts
+       from zero (``signoff/pending``, operating_points).
+     - core.toml's core_dc rows; CI's time and CPU time printed at the end
+       of ``.ci/run``
+   * - 58
+     - The whole channel with a mismatch draw stopped on 'timestep too
+       small' (1 of 4 draws at tt, seed 11, at 205.8 us in the high range's
+       search), and cmp_level stopped the same way at fs, 3.0 V, 85 C. The
+       comparator's second stage falls only to its tail node, at the trip
+       point of the transparent master latch, which then flipped back and
+       forth as the tail drifted. The same event left operating points
+       unsolved in 8 of the trim bench's 120 CI runs.
+     - serious
+     - A PMOS common-source stage with a 1 uA load drives the latch, so the
+       latch takes a full swing. No solver option was changed.
+     - row main_mismatch (whole channel, four fixed-seed draws at tt); the
+       seed-11 draws at tt and four draws at ss_cold and ff_hot, run by hand
+       (0.07 to 0.27 %); cmp_level at fs_low_hot in ``make crossings``
+   * - 59
+     - sequence_output compared the output with its own value later in the
+       record, so a wrong state that holds still passed. It read 0 in all 15
+       runs.
+     - minor
+     - The output is compared with a run-mode operating point at the same
+       code, solved after the transient on the same mismatch draw.
+     - row sequence_output
+   * - 60
+     - With vdd up, vddd lost during calibration left ``cal_h`` high until
+       leakage lifted ``logic_off``, within 1 ms at ff_hot and not within
+       1 ms at ss_cold, so the comparator stayed powered and OUT received
+       nothing.
+     - minor
+     - The bias cell sources about 55 nA into one ``logic_off`` line that the
+       row of shifters shares. The leaking PMOS and its capacitor are gone.
+     - rows logic_loss_cal_low and logic_loss_output at tt, ss_cold and
+       ff_hot
+   * - 61
+     - The trim bench alone took 129 CPU-minutes: 120 runs fixed by the rows,
+       each with about 25 operating points, every one of them set up again
+       and started from zero with dynamic gmin stepping.
+     - serious
+     - Each range's equalized point is solved once, and every later point
+       starts from it through clamps released in the second step of a dc
+       sweep. Codes and figures are those of the earlier bench in all 120
+       runs. The bench and trim_span write their own CPU seconds.
+     - the trim bench's CPU time printed by ``.ci/run``

@@ -55,9 +55,10 @@ Some operating points of the trim search converged only as a transient
 operating point, whose end differed from the true solution by about 0.03 %,
 while the comparator's summing node sat at a rail. With a 1 Tohm shunt on
 every node, 3 to 8 of the 120 runs of a full sign-off still had a point that
-did not converge. The search now alters the trim pins and solves each point
-from the last one, enters each range with equalize held high and steps the
-input current up to 50 uA, and the shunt is 10 Gohm, which draws at most
+did not converge. The search then altered the trim pins between points,
+entered each range with equalize held high and stepped the input current up
+to 50 uA, meant to solve each point from the last one (which ngspice does
+not do, see below), and the shunt is 10 Gohm, which draws at most
 0.25 nA and moves the result by about 2e-4 of itself. The bench still refuses
 a run in which any point fell back to a transient. In a later sign-off run 5
 of the 120 runs, at tt and ff_hot, still had such a point in the middle of a
@@ -198,7 +199,7 @@ DRC and LVS of the leaves and the core found these, each mended in
   the extraction reads 2.025 um.
 
 A least-squares slope missed the model's gain on mismatch samples
-----------------------------------------------------------------
+-----------------------------------------------------------------
 
 The model bench first took the gain as the plain least-squares slope of each
 range's DC sweep. On eight mismatch samples at tt (a trial, not a row) the
@@ -303,6 +304,50 @@ fell to 5.4 uA (sequence bench, five samples, three corners, schematic
 shifters). The shifter holds its last state if vddd falls while vdd stays up,
 until leakage lifts ``logic_off`` (about 4 ms at ff_hot), because a faster
 detector would draw static current.
+
+Trim search points set up again from zero
+-----------------------------------------
+
+Every ``op``, and the first point of every dc sweep, makes ngspice set the
+circuit up again and start from zero. The trim bench's range entries and
+current ramp therefore gave the next point nothing, and all 29 analyses of a
+run fell back to dynamic gmin stepping (65 s a run, 129 CPU-minutes in CI).
+A nodeset from another point of the same run needed more iterations than a
+start from zero wherever a trim pin, the comparator's decision or the range
+differed. The bench now solves each range's equalized point once and starts
+every later point from it. Clamps hold the nodes that a trial does not move
+and are released in the second step of a dc sweep, and the summing node
+starts on the side that the comparator leans to. Codes and figures equalled
+those of the earlier bench in all 120 runs (old comparator), at 8.5 to 29
+CPU-s a run.
+
+Comparator latch parked at its trip point
+-----------------------------------------
+
+The comparator's second stage falls only to its tail node (1.3 to 1.5 V),
+which sat at the trip point of the master latch's first inverter, and the
+master is transparent while a trial settles. On a low decision the latch
+stayed in its linear region, and its inner node flipped back and forth
+within nanoseconds as the tail drifted. The whole channel stopped on
+'timestep too small' in one of four mismatch draws at tt (205.8 us, high
+range), cmp_level stopped the same way at fs, 3.0 V and 85 C, and 8 of the
+trim bench's 120 runs in CI had an operating point that did not converge. A
+PMOS common-source stage with a 1 uA load now gives the latch a full swing,
+and the slave takes the latch's other node, so the decision keeps its sense.
+
+Logic supply lost during calibration
+------------------------------------
+
+With vdd up, a loss of vddd during calibration left ``cal_h`` high until the
+leakage of the held-off PMOS lifted ``logic_off`` against its 37 fF. That
+took up to a millisecond at ff_hot and longer at ss_cold, so the comparator
+stayed powered and OUT received nothing. The PMOS and the capacitor were
+removed from the shifter. The bias cell now sources about 55 nA into one
+``logic_off`` line that the row of nine shifters shares (1/20 of its 1 uA
+PMOS reference, cascoded), and each shifter's vddd-gated NMOS still sinks
+over a hundred times that at ss_cold. The logic_loss bench drops vddd during
+calibration: ``cal_h`` falls within 1.3 us and OUT is back within 1 % within
+2.5 us at tt, ss_cold and ff_hot (extracted core, schematic shifters).
 
 The weak-inversion mirror's first cuts
 --------------------------------------

@@ -25,6 +25,24 @@ bench simulates its extraction.
   trim[4:0] range_sel cal strobe equalize ──► level_shifter x9 ──► core, comparator
 ```
 
+## Quick start
+
+On a chip machine with the IHP SG13G2 kit under `PDK_ROOT` (`/opt/pdk` when
+unset), two commands run the main job and the tests:
+
+```
+make cal
+make test
+```
+
+`make cal` builds the netlists, the logic and the drawn core, calibrates the
+whole channel by its own search at tt, ss_cold and ff_hot, and rewrites
+[doc/calibration.rst](doc/calibration.rst). It prints a line as each corner
+starts and ends and takes about six minutes on 8 cores. `make test` builds
+the same and runs the project's own tests and the search's logic testbench.
+The sign-off, `signoff run signoff/wacrssi.toml`, takes about 20 minutes on 8
+cores and is run by `bash .ci/run` together with the tests.
+
 ## Operation
 
 In run mode the mirror copies the input at the ratio that the `range` pin
@@ -189,16 +207,24 @@ reference pins saturate below vdd as a chip's own references do.
 | startup | output after a 10 us supply ramp with 1 uA in the low range, from every node at zero |
 | noise | output noise from 1 kHz to 1 MHz at 100 nA with 2 pF, referred to the input by the passband gain (an estimate from .noise) |
 | cmp_level | the comparator's output at the logic input for both decisions |
+| logic_loss | vddd dropped to 0 V in 1 us during calibration with vdd up: time until cal_h is low and until the output is back within 1 % of a run-mode operating point at the code that the shifters then select |
 | trim_step | the trim array alone: the step per LSB around code 16 at 50 nA, 1 uA, 2 uA and 100 uA |
 | model | fits the real-number model's parameters at the corner (sweep slope through the zero-input output, bit weights and half-LSB element by operating points, offset, a time constant from each specified step), then compares the model's gain at 1 uA in the low range, run in Icarus, with the transistors' |
 | logic | the search's self-checking testbench and reset test in Icarus, deciding on the channel's real-number model: 10 cases with seeded untrimmed errors inside the span and 4 at the end stops |
 | flow | trim_sar through the kit's stock OpenROAD flow (`flow/run.sh`), then OpenSTA at the slow and fast Liberty corners with a 5 % derate |
 | core_dc | the drawn core alone (signoff/core.toml), per-finger extraction, with the bias cell: input node over both ranges, eleven points a range on a log scale, each point starting from its neighbour's solution |
 
-The trim bench decides each trial by an operating point. Where one does not
-converge, that trial is decided again by a transient of the comparator as the
-search makes it (equalized, released for the 16-cycle wait, then read), and
-the bench prints how many trials were so decided.
+The trim bench decides each trial by an operating point. ngspice sets the
+circuit up again for every analysis, so each range's equalized point is
+solved once from zero and every later point starts from it: clamps hold the
+nodes that a trial does not move at that point's values and are released in
+the second step of a dc sweep, where they carry no current, and the summing
+node starts on the side that the comparator leans to. Where a point still
+does not converge, that trial is decided again by a transient of the
+comparator as the search makes it (equalized, released for the 16-cycle
+wait, then read), and the bench prints how many trials were so decided. Each
+run leaves the CPU time of its ngspice runs in `cpu_seconds`, and `.ci/run`
+prints their sum.
 
 The noise figure is referred to the input by the gain at 1 kHz, as is usual
 for optical receivers. Referred by the gain at each frequency it reads 88.5 nA
