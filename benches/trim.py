@@ -363,15 +363,13 @@ def sweep_block(label, range_bit, code, temperature, apply, start=None):
     and the half steps are dropped when the log is read (swept_outputs).
     """
     first, last = next((first, last) for name, first, last in sweep_table() if name == label)
+    setup = ["setplot const", f"let range_level = logic_level * {range_bit}", "alter vrange dc = $&range_level",
+             f"let sweep_code = {code}", apply("sweep_code")]
     if start is not None:
         nodes, rail = start
         current = next(current for name, _, current, _ in RANGES if name == label)
         return "\n".join([
-            "setplot const",
-            f"let range_level = logic_level * {range_bit}",
-            "alter vrange dc = $&range_level",
-            f"let sweep_code = {code}",
-            apply("sweep_code"),
+            *setup,
             *use_start(nodes, f"{label}_run"),
             "alter vstartctl dc = 0", f"alter vstartabove dc = {last + 0.5:g}", "alter vstartcal dc = 1", "alter vstartmoving dc = 1",
             "alter vsumgain dc = 1", f"alter vsumstart dc = {rail:.6g}", f"alter vstartpd dc = {current:.6g}",
@@ -386,11 +384,7 @@ def sweep_block(label, range_bit, code, temperature, apply, start=None):
             f"echo sweep {label} {temperature:g} out $&sweep_out",
         ])
     return "\n".join([
-        "setplot const",
-        f"let range_level = logic_level * {range_bit}",
-        "alter vrange dc = $&range_level",
-        f"let sweep_code = {code}",
-        apply("sweep_code"),
+        *setup,
         f"echo point {label} sweep",
         f"dc vsweepindex {first} {last} 1",
         "let sweep_index = v(sweepindex)",
