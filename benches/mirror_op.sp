@@ -5,6 +5,10 @@
 .param iin=2u range=0 cal=0 code=16 irefcal=0 cpd=2p
 .param ramp=0 tramp=10u adcnoise=1
 
+* every op starts again from zero and can fall back to a transient op that ends with the loop
+* off and G below ground, so G is given a start in the on state
+.nodeset v(xdut.g)=0.39
+
 .control
 option numdgt=8
 
@@ -28,11 +32,6 @@ let steer_margin_v = steer_vds_v - @n.xdut.xcore.xmirror.xmso.nsg13_hv_nmos[vdss
 print g_v dout_v vdiv_v divider_vds_v steer_vds_v steer_margin_v
 
 * current out of g through the idle switches and the range switch, 50 nA in
-* stepped down from 2 uA, since an operating point at 50 nA from scratch need not converge
-alter ipd dc = 500n
-op
-alter ipd dc = 100n
-op
 alter ipd dc = 50n
 op
 let leak = @n.xdut.xcore.xmirror.xmrn.nsg13_hv_nmos[ise] + @n.xdut.xcore.xmirror.xmrp.nsg13_hv_pmos[ise]

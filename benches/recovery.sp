@@ -33,7 +33,7 @@ alterparam dark = 1
 alterparam range0 = 1
 alterparam range1 = 1
 reset
-tran 10n 215u 0
+tran 10n 215u 0 50n
 let iout = -i(vadc)
 wrdata settle_dark_100u.txt iout v(in)
 

@@ -16,7 +16,7 @@ alterparam dark = 1
 alterparam range0 = 0
 alterparam range1 = 0
 reset
-tran 10n 305u 0
+tran 10n 305u 0 100n
 let iout = -i(vadc)
 wrdata settle_dark_50n.txt iout v(in)
 

@@ -47,7 +47,7 @@ xdut vdd 0 vddd in vref ibias out iref_cal trim4 trim3 trim2 trim1 trim0 range_s
 + v(xdut.cal_h) v(xdut.range_h) v(xdut.strobe_h) v(xdut.equalize_h)
 + v(xdut.trim_h4) v(xdut.trim_h3) v(xdut.trim_h2) v(xdut.trim_h1) v(xdut.trim_h0)
 * every node starts at zero, as in a power-up
-.tran 20n 220u uic
+.tran 20n 220u 0 100n uic
 
 * the supply current is taken once the bias and the input loop have settled on vdd, and the output
 * is held to an operating point with every supply up and the same code, solved on the same mismatch draw

@@ -557,3 +557,13 @@ C {lab_pin.sym} 2480 -270 0 1 {name=l62 lab=vss}
 C {lab_wire.sym} 2460 -360 0 0 {name=l63 lab=latch_in}
 C {lab_pin.sym} 2580 10 0 0 {name=l64 lab=latch_in}
 T {slave takes m3, since the latch input inverts} 3240 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -420 0 0 {name=MS12 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2760 -450 2780 -450 {lab=vdd}
+N 2760 -420 2780 -420 {lab=vdd}
+N 2780 -450 2780 -420 {lab=vdd}
+C {lab_pin.sym} 2780 -450 0 1 {name=l65 lab=vdd}
+N 2700 -420 2720 -420 {lab=cal_h}
+C {lab_pin.sym} 2700 -420 0 0 {name=l66 lab=cal_h}
+N 2760 -390 2760 -360 {lab=latch_in}
+C {lab_pin.sym} 2760 -360 0 1 {name=l67 lab=latch_in}
+T {holds latch_in at vdd while the comparator is off, so the latch has a defined input while the supplies ramp} 2800 -400 0 0 0.2 0.2 {}
