@@ -255,7 +255,8 @@ def report(results, command):
 
 def simulate_corner(sim, corner):
     """The channel and model benches at one corner, in a folder of its own; returns the exit status."""
-    command = ["signoff", "sim", "signoff/wacrssi.toml", "channel", "model", "--corner", corner,
+    # --corner puts the rows with mismatch samples at this corner too, so those rows are left out
+    command = ["signoff", "sim", "signoff/wacrssi.toml", "channel", "model", "--corner", corner, "--samples", "0",
                "--out", os.path.join(sim, corner), "-j", "1"]
     print(f"corner {corner}: started", flush=True)
     started = time.monotonic()

@@ -108,7 +108,7 @@ Electrical characteristics
 --------------------------
 
 The figures below come from one run of ``.ci/run`` on a clean clone of commit
-da933af, named CI, which took 1,465 s on 8 cores and ended SIGNOFF PASS on
+cb1b071, named CI, which took 931 s on 8 cores and ended SIGNOFF PASS on
 both configurations. That run simulated the three core leaves from their folded Magic extraction
 and the bias cell, comparator and level shifters from their schematics with
 estimated wire loads, which the Source column calls "extracted core". The
@@ -214,10 +214,10 @@ samples at each corner, extracted core and schematic shifters, CI).
 
 If vddd is lost while vdd stays up, even during a calibration, the bias cell's
 55 nA pull-up on the shifters' shared off line returns them to the same state.
-``cal_h`` is low within 1.3 us and the output is back within 1 % of the
-run-mode output at code 0 within 2.6 us of the start of a 1 us fall of vddd
+``cal_h`` is low within 1.29 us and the output is back within 1 % of the
+run-mode output at code 0 within 2.52 us of the start of a 1 us fall of vddd
 (logic_loss bench at tt, ss_cold and ff_hot, extracted core and schematic
-shifters).
+shifters, CI).
 
 The comparator's decision noise at 1 uA in calibration, over the bandwidth
 of the 16-cycle wait, is 0.040 LSB rms at every corner (decision_noise bench,

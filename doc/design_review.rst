@@ -684,9 +684,10 @@ area are answered with the margins and the drawn cell.
      - serious
      - A PMOS common-source stage with a 1 uA load drives the latch, so the
        latch takes a full swing. No solver option was changed.
-     - row main_mismatch (whole channel, four fixed-seed draws at tt); the
-       seed-11 draws at tt and four draws at ss_cold and ff_hot, run by hand
-       (0.07 to 0.27 %); cmp_level at fs_low_hot in ``make crossings``
+     - row main_mismatch (whole channel, four fixed-seed draws at tt, 0.11
+       to 0.27 % in CI); the seed-11 draws at tt and four draws at ss_cold
+       and ff_hot, run by hand (0.07 to 0.27 %); cmp_level at fs_low_hot in
+       ``make crossings``
    * - 59
      - sequence_output compared the output with its own value later in the
        record, so a wrong state that holds still passed. It read 0 in all 15
@@ -713,5 +714,8 @@ area are answered with the margins and the drawn cell.
      - Each range's equalized point is solved once, and every later point
        starts from it through clamps released in the second step of a dc
        sweep. Codes and figures are those of the earlier bench in all 120
-       runs. The bench and trim_span write their own CPU seconds.
-     - the trim bench's CPU time printed by ``.ci/run``
+       runs. The bench and trim_span write their own CPU seconds. The
+       recovery and sequence records cap their step at 50 to 100 ns instead
+       of their 10 and 20 ns print steps.
+     - the trim bench's CPU time printed by ``.ci/run`` (33.9 of CI's 104.7
+       CPU-minutes)

@@ -335,6 +335,21 @@ trim bench's 120 runs in CI had an operating point that did not converge. A
 PMOS common-source stage with a 1 uA load now gives the latch a full swing,
 and the slave takes the latch's other node, so the decision keeps its sense.
 
+Comparator latch input undefined during a supply ramp
+-----------------------------------------------------
+
+The first cut of the latch drive left ``latch_in`` held only by the new PMOS
+stage, whose gate (``stage2``) is not yet defined while the supplies ramp.
+In the startup bench at tt the latch regenerated at 3.3 us, with vdd at
+1.09 V and both strobe lines mid-rail, and the run stopped on 'timestep too
+small'. A 1 by 1 um PMOS gated by ``cal_h`` now holds ``latch_in`` at vdd while
+the comparator is off, as the other switches of the comparator hold their
+nodes. The same change made the noise bench's and mirror_op's operating
+points from zero fall back to a transient op that ended with the loop off
+and G below ground (34 nA of input noise at tt). Both benches now start G
+from a nodeset in the on state, and the noise and decision-noise benches
+refuse a transient op.
+
 Logic supply lost during calibration
 ------------------------------------
 

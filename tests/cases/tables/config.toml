@@ -288,3 +288,23 @@ name = "decision_noise"
 figure = "decision_noise.decision_noise_lsb"
 max = 0.25
 unit = "LSB"
+
+[[spec]]
+name = "main_mismatch"
+figure = "channel.gain_error_max_pct"
+max = 1.5
+unit = "%"
+corners = ["tt"]
+samples = 2
+
+[[spec]]
+name = "logic_loss_cal_low"
+figure = "logic_loss.cal_low_us"
+max = 10
+unit = "us"
+
+[[spec]]
+name = "logic_loss_output"
+figure = "logic_loss.out_back_us"
+max = 10
+unit = "us"

@@ -38,9 +38,9 @@ make test
 `make cal` builds the netlists, the logic and the drawn core, calibrates the
 whole channel by its own search at tt, ss_cold and ff_hot, and rewrites
 [doc/calibration.rst](doc/calibration.rst). It prints a line as each corner
-starts and ends and takes about six minutes on 8 cores. `make test` builds
+starts and ends, and a run on 8 cores took 6.4 minutes. `make test` builds
 the same and runs the project's own tests and the search's logic testbench.
-The sign-off, `signoff run signoff/wacrssi.toml`, takes about 20 minutes on 8
+The sign-off, `signoff run signoff/wacrssi.toml`, takes about 15 minutes on 8
 cores and is run by `bash .ci/run` together with the tests.
 
 ## Operation
@@ -75,8 +75,9 @@ channel by `make cal` is recorded in [doc/calibration.rst](doc/calibration.rst).
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-da933af (named "CI" in the tables), which took 1,465 s on 8 cores and
-180 CPU-minutes and ended SIGNOFF PASS on both `signoff/wacrssi.toml` and
+cb1b071 (named "CI" in the tables), which took 931 s on 8 cores and 104.7
+CPU-minutes (33.9 of them in the trim bench's 120 runs, and no bench run
+over 6 minutes) and ended SIGNOFF PASS on both `signoff/wacrssi.toml` and
 `signoff/core.toml`. In every bench of `signoff/wacrssi.toml` the three core
 leaves (rgc_input, mirror and trim_array) are simulated from their folded
 Magic extractions and the bias cell, comparator and level shifters from their
@@ -98,16 +99,16 @@ value of every row from the same run.
 | settling_low: 100 nA to 1 uA from 2 pF, to 1 % | 10 us | 3.97 us | ff_hot | extracted core, CI, settle bench |
 | settling_high: 10 to 100 uA from 2 pF, to 1 % | 1 us | 0.835 us | ff_hot | extracted core, CI, settle bench |
 | zero_input_output: untrimmed, both ranges | 5 nA | 0.71 nA | ff_hot | extracted core, CI, zero bench |
-| quiescent_current: zero input, comparator off, the 1 uA of IBIAS included | 100 uA | 5.03 uA | tt | extracted core, CI, iq bench |
+| quiescent_current: zero input, comparator off, the 1 uA of IBIAS included | 100 uA | 5.08 uA | tt | extracted core, CI, iq bench |
 | loop_phase_margin: 50 nA to 100 uA, both ranges, 0.5 and 2 pF | 45 deg | 61.8 deg | ff_hot, 2 pF | extracted core, CI, loop bench |
-| startup: output within 1 % after a 10 us supply ramp | 50 us | 25.2 us | ss_cold | extracted core, CI, startup bench |
+| startup: output within 1 % after a 10 us supply ramp | 50 us | 24.4 us | ss_cold | extracted core, CI, startup bench |
 | model_gain: the model's gain against the transistors at 1 uA, low range | 1 % | 0.086 % | ff_hot | model fitted to the extracted core, CI, model bench |
 | logic_bench: search testbench failures, deciding on the real-number model | 0 | 0 | Icarus | RTL and model, CI, logic bench |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus | RTL, CI, logic bench |
 | flow_violations: routing, antenna and design-rule violations after the stock flow | 0 | 0 | slow and fast Liberty | trim_sar routed, CI, flow bench |
 | flow_setup_slack: worst setup slack, 5 % derate | 0 ns | 298.9 ns | slow and fast Liberty | trim_sar routed, CI, flow bench |
 | flow_hold_slack: worst hold slack, 5 % derate | 0 ns | 0.120 ns | fast Liberty | trim_sar routed, CI, flow bench |
-| input_noise (stretch): 1 kHz to 1 MHz at 100 nA, 2 pF | 1 nA | 1.067 nA, missed | ss_cold | extracted core, CI, noise bench (estimate from .noise, the bench's reference mirrors included) |
+| input_noise (stretch): 1 kHz to 1 MHz at 100 nA, 2 pF | 1 nA | 1.066 nA, missed | ss_cold | extracted core, CI, noise bench (estimate from .noise, the bench's reference mirrors included) |
 | trimmed gain, 0.5 % (stretch), both ranges | 0.5 % | 0.30 % | ss_cold, sample 14 | extracted core, CI, trim bench |
 
 The project's own rows hold the design to cases that the specification's rows
@@ -115,6 +116,7 @@ do not reach.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
+| main_mismatch: whole channel, calibrated by its own search, on four fixed-seed mismatch draws | 1.5 % | 0.274 % | tt, sample 3 | extracted core, CI, channel bench |
 | gain_error_range_low: after trim at 50 nA, 200 nA, 1 uA and 2 uA, 20 samples, vout 1.3 and 1.7 V | 1.5 % | 0.58 % | ss_cold, sample 14 | extracted core, CI, trim bench |
 | gain_error_range_high: after trim at 2, 10, 50 and 100 uA, the same samples | 1.5 % | 0.40 % | ss_cold, sample 8 | extracted core, CI, trim bench |
 | deviation_range_low, deviation_range_high: from the line through those points, with mismatch | 1 % | 0.18 % | ss_cold, sample 2 | extracted core, CI, trim bench |
@@ -123,8 +125,10 @@ do not reach.
 | g_leakage: current out of G through the idle units, low range at 50 nA | 50 pA | 10.2 pA | ff_hot | extracted core, CI, mirror_op bench |
 | unit_inversion, output_inversion: inversion coefficient at 2 uA a unit | 0.1 | 0.093 | ss_cold | extracted core, CI, mirror_op bench |
 | sequence_supply: supply current with vdd up and vddd at 0 V, 5 samples | 100 uA | 7.15 uA | ff_hot, sample 5 | extracted core, CI, sequence bench |
-| sequence_cal_low, sequence_lines_low: control lines while vddd is absent, percent of vdd | 5 % | 0.0015 % | ff_hot, sample 2 | extracted core, CI, sequence bench |
+| sequence_cal_low, sequence_lines_low: control lines while vddd is absent, percent of vdd | 5 % | 0.0016 % | ff_hot, sample 3 | extracted core, CI, sequence bench |
 | sequence_output: output from 50 us after vddd rises against the run-mode operating point | 1 % | 0.0005 % | tt, sample 3 | extracted core, CI, sequence bench |
+| logic_loss_cal_low: cal_h low after vddd falls during calibration, vdd up | 10 us | 1.29 us | ff_hot | extracted core, CI, logic_loss bench |
+| logic_loss_output: output back within 1 % of the run-mode operating point at code 0 | 10 us | 2.52 us | ff_hot | extracted core, CI, logic_loss bench |
 | decision_noise: noise at the summing node over the comparator's bandwidth, rms | 0.25 LSB | 0.040 LSB | tt | extracted core, CI, decision_noise bench (estimate from .noise) |
 | sum_peak: comparator's summing node over the whole calibration, percent of vdd | 103 % | 100.3 % | ss_cold | extracted core, CI, channel bench |
 | trim_span_bottom: codes from code 2 with IREF_CAL at 0.93 uA, both ranges | 1 | 1 | every corner | extracted core, CI, trim_span bench |
@@ -134,12 +138,12 @@ do not reach.
 | trim_dnl: largest distance of a one-code trim step from the mean step, both ranges, no mismatch | 0.25 LSB | 0.073 LSB | ss_cold | model run at all 32 codes, fitted to the extracted core, CI, model bench |
 | half_element_low, half_element_high: gain given up by the half-LSB element in calibration | 0.4 to 0.6 LSB | 0.514 to 0.530 LSB | ff_hot (highest) | model fitted to the extracted core, CI, model bench |
 | model_points: model against the transistors at the fitted codes and in calibration | 0.1 % | 0.060 % | ff_hot | model and extracted core, CI, model bench |
-| model_zero: model against the transistors at zero input | 0.001 nA | 4e-11 nA | ff_hot | model and extracted core, CI, model bench |
+| model_zero: model against the transistors at zero input | 0.001 nA | 3e-11 nA | tt | model and extracted core, CI, model bench |
 | model_settling: model's 1 % settling time against the transistors' | 2 % | 0.16 % | ss_cold | model and extracted core, CI, model bench |
 | comparator_high_level: comparator output high, percent of vddd | at least 90 % | 100 % | every corner | extracted core, CI, cmp_level bench |
-| comparator_peak: comparator output peak, percent of vddd | 110 % | 105.9 % | tt | extracted core, CI, cmp_level bench |
+| comparator_peak: comparator output peak, percent of vddd | 110 % | 105.0 % | ss_cold | extracted core, CI, cmp_level bench |
 | comparator_low_level | 100 mV | 0.00002 mV | ff_hot | extracted core, CI, cmp_level bench |
-| recovery_dark_50n (stretch): output within 1 % after 200 us of darkness, then 50 nA | 20 us | 59.0 us, missed | ff_hot | extracted core, CI, recovery_low bench |
+| recovery_dark_50n (stretch): output within 1 % after 200 us of darkness, then 50 nA | 20 us | 58.9 us, missed | ff_hot | extracted core, CI, recovery_low bench |
 | recovery_dark_100u (stretch): the same, then 100 uA in the high range | 20 us | 3.2 us | ff_hot | extracted core, CI, recovery bench |
 | range_change (stretch): run-mode change from the low to the high range at 2 uA | 10 us | 19.8 us, missed | ss_cold | extracted core, CI, recovery bench |
 
@@ -165,15 +169,16 @@ In the CI run the channel, simulated without mismatch, calibrated itself to
 codes 16 and 17 (low and high range) at tt, 17 and 17 at ss_cold and 16 and
 16 at ff_hot. Across the trim bench's mismatch samples the untrimmed errors
 spread from -2.9 % to +2.0 % in the low range and from -2.2 % to +1.7 % in
-the high range, and 11 trials in 9 of the 120 runs were decided by a
-transient of the comparator. The span reaches past both ends of that spread
+the high range, and every trial of the 120 runs was decided by its
+operating point, none by a transient of the comparator. The span reaches past both ends of that spread
 at every corner: with IREF_CAL at 0.93 and 1.07 uA the search ended on codes
 2 to 3 and on code 30, inside the span and never at an end stop, so the span
 covers at least -7 % to +7 % of gain error.
 
-CI's 180 CPU-minutes are over its 120 CPU-minute aim, mostly in the trim
-bench's 120 runs, and signoff/pending records it. Runs of the same benches on
-this machine took 162 to 203 CPU-minutes and 1,331 to 1,637 s.
+CI's 104.7 CPU-minutes are within its 120 CPU-minute aim, so a 2-core
+machine needs about an hour. The longest bench run is the whole channel at
+ss_cold (6 minutes), and the whole channel's seven runs (three corners and
+four mismatch draws at tt) take 28 of the 104.7 minutes.
 
 ## Testbenches
 
@@ -248,7 +253,7 @@ that are missed. `make plots` alone needs matplotlib, which it installs into
 
 | Command | What it does |
 |---|---|
-| `make cal` | calibrates the whole channel by its own search (channel bench, d_cosim) at tt, ss_cold and ff_hot, fits the model there, sweeps both ranges on the model with the codes found, and rewrites [doc/calibration.rst](doc/calibration.rst) (4.4 minutes with its default three jobs on 8 cores) |
+| `make cal` | calibrates the whole channel by its own search (channel bench, d_cosim) at tt, ss_cold and ff_hot, fits the model there, sweeps both ranges on the model with the codes found, and rewrites [doc/calibration.rst](doc/calibration.rst), printing a line as each corner starts and ends (6.4 minutes with its three corners side by side on 8 cores, one of them busy with another simulation) |
 | `make plots` | reruns the benches behind the datasheet's plots at tt and redraws `doc/plot_*.png`, with matplotlib installed from `doc/requirements.txt` into `build/venv` (needs `make cal` first for the calibration trace) |
 | `make tables RUN=build/signoff/wacrssi NAME=CI` | rewrites the datasheet's electrical and trim tables from a sign-off run folder |
 | `make test` | builds everything and runs the project's own tests (what CI runs) |
