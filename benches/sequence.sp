@@ -47,7 +47,7 @@ xdut vdd 0 vddd in vref ibias out iref_cal trim4 trim3 trim2 trim1 trim0 range_s
 + v(xdut.cal_h) v(xdut.range_h) v(xdut.strobe_h) v(xdut.equalize_h)
 + v(xdut.trim_h4) v(xdut.trim_h3) v(xdut.trim_h2) v(xdut.trim_h1) v(xdut.trim_h0)
 * every node starts at zero, as in a power-up
-.tran 20n 220u 0 100n uic
+.tran 20n 220u uic
 
 * the supply current is taken once the bias and the input loop have settled on vdd, and the output
 * is held to an operating point with every supply up and the same code, solved on the same mismatch draw
@@ -67,6 +67,32 @@ meas tran trim2_peak max v(xdut.trim_h2) from=10u to=100u
 meas tran trim1_peak max v(xdut.trim_h1) from=10u to=100u
 meas tran trim0_peak max v(xdut.trim_h0) from=10u to=100u
 compose line_peaks values range_peak strobe_peak equalize_peak trim4_peak trim3_peak trim2_peak trim1_peak trim0_peak
+
+* the same lines and the supply current during the ramp itself, each line against vdd at that moment,
+* from vdd at 1 V, below which no device of the channel conducts
+meas tran vdd_up when v(vdd)=1 rise=1
+let ramp_cal = v(xdut.cal_h) / v(vdd)
+let ramp_range = v(xdut.range_h) / v(vdd)
+let ramp_strobe = v(xdut.strobe_h) / v(vdd)
+let ramp_equalize = v(xdut.equalize_h) / v(vdd)
+let ramp_trim4 = v(xdut.trim_h4) / v(vdd)
+let ramp_trim3 = v(xdut.trim_h3) / v(vdd)
+let ramp_trim2 = v(xdut.trim_h2) / v(vdd)
+let ramp_trim1 = v(xdut.trim_h1) / v(vdd)
+let ramp_trim0 = v(xdut.trim_h0) / v(vdd)
+meas tran ramp_cal_peak max ramp_cal from=$&vdd_up to=100u
+meas tran ramp_range_peak max ramp_range from=$&vdd_up to=100u
+meas tran ramp_strobe_peak max ramp_strobe from=$&vdd_up to=100u
+meas tran ramp_equalize_peak max ramp_equalize from=$&vdd_up to=100u
+meas tran ramp_trim4_peak max ramp_trim4 from=$&vdd_up to=100u
+meas tran ramp_trim3_peak max ramp_trim3 from=$&vdd_up to=100u
+meas tran ramp_trim2_peak max ramp_trim2 from=$&vdd_up to=100u
+meas tran ramp_trim1_peak max ramp_trim1 from=$&vdd_up to=100u
+meas tran ramp_trim0_peak max ramp_trim0 from=$&vdd_up to=100u
+compose ramp_peaks values ramp_cal_peak ramp_range_peak ramp_strobe_peak ramp_equalize_peak ramp_trim4_peak ramp_trim3_peak ramp_trim2_peak ramp_trim1_peak ramp_trim0_peak
+meas tran ramp_supply_peak max supply from=$&vdd_up to=100u
+let ramp_line_peak_pct = 100 * vecmax(ramp_peaks)
+let ramp_supply_peak_ua = 1e6 * ramp_supply_peak
 meas tran before avg output from=90u to=100u
 meas tran settled avg output from=200u to=220u
 meas tran late_high max output from=150u to=220u
@@ -83,7 +109,7 @@ set supply_end = $&supply_end
 set logic_end = $&logic_end
 set late_high = $&late_high
 set late_low = $&late_low
-print supply_off_ua supply_off_peak_ua cal_h_peak_pct true_line_peak_pct output_before_ua output_settled_ua
+print supply_off_ua supply_off_peak_ua cal_h_peak_pct true_line_peak_pct ramp_line_peak_pct ramp_supply_peak_ua output_before_ua output_settled_ua
 
 * run mode at code 16 with both supplies up; alter sets each source's dc value, which the operating
 * point takes in place of the ramp's start, and leaves the mismatch draw as it is

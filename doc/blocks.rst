@@ -28,8 +28,8 @@ vcn2       output    gate voltage of the two steering cascodes, near 1.73 V
 floor      output    about 20 nA sourced into the OTA tail
 clamp      output    a few nA sunk from the clamp replica in rgc_input
 cmp_bias   output    about 1 uA sunk from the comparator's bias diode
-logic_off  output    about 55 nA sourced into the level shifters' shared
-                     ``logic_off`` line (1/20 of the PMOS reference, cascoded)
+logic_off  output    about 165 nA sourced into the level shifters' shared
+                     ``logic_off`` line (3/20 of the PMOS reference, cascoded)
 ========== ========= =========================================================
 
 rgc_input
@@ -182,13 +182,15 @@ logic_off   inout     line shared by the row, pulled up by the bias cell
 =========== ========= ============================================================
 
 Every shifter of the row pulls the shared ``logic_off`` line low through a
-long NMOS whose gate is vddd, against the 55 nA that the bias cell sources
+long NMOS whose gate is vddd, against the 165 nA that the bias cell sources
 into it (one shifter sinks 6.4 uA at ss_cold with vddd at 1.08 V). Without
 vddd the bias current lifts the line to vdd, and it turns on an NMOS in each
-shifter that holds the latch with y low and yb high. With vddd absent every
-shifter therefore selects run mode, the low range, code 0 and the comparator
-off. If vddd falls while vdd stays up, ``cal_h`` falls within 1.3 us at every
-corner (logic_loss bench).
+shifter that holds the latch with y low and yb high. Each shifter also
+couples the line to vdd through 37 fF, so the line follows a vdd ramp before
+the bias cell has started. With vddd absent every shifter therefore selects
+run mode, the low range, code 0 and the comparator off, from vdd at 1 V on.
+If vddd falls while vdd stays up, ``cal_h`` falls within a few microseconds
+at every corner (logic_loss bench).
 
 core and wacrssi
 ----------------

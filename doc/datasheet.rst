@@ -213,7 +213,7 @@ the run-mode operating point at the same code (sequence bench, five mismatch
 samples at each corner, extracted core and schematic shifters, CI).
 
 If vddd is lost while vdd stays up, even during a calibration, the bias cell's
-55 nA pull-up on the shifters' shared off line returns them to the same state.
+165 nA pull-up on the shifters' shared off line returns them to the same state.
 ``cal_h`` is low within 1.29 us and the output is back within 1 % of the
 run-mode output at code 0 within 2.52 us of the start of a 1 us fall of vddd
 (logic_loss bench at tt, ss_cold and ff_hot, extracted core and schematic

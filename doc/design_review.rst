@@ -702,8 +702,8 @@ area are answered with the margins and the drawn cell.
        1 ms at ss_cold, so the comparator stayed powered and OUT received
        nothing.
      - minor
-     - The bias cell sources about 55 nA into one ``logic_off`` line that the
-       row of shifters shares. The leaking PMOS and its capacitor are gone.
+     - The bias cell sources about 165 nA into one ``logic_off`` line that
+       the row of shifters shares, and the leaking PMOS is gone (row 62).
      - rows logic_loss_cal_low and logic_loss_output at tt, ss_cold and
        ff_hot
    * - 61
@@ -715,7 +715,44 @@ area are answered with the margins and the drawn cell.
        starts from it through clamps released in the second step of a dc
        sweep. Codes and figures are those of the earlier bench in all 120
        runs. The bench and trim_span write their own CPU seconds. The
-       recovery and sequence records cap their step at 50 to 100 ns instead
-       of their 10 and 20 ns print steps.
+       recovery records cap their step at 50 and 100 ns instead of their
+       10 ns print step.
      - the trim bench's CPU time printed by ``.ci/run`` (33.9 of CI's 104.7
        CPU-minutes)
+
+Findings on the changes for CI's cost and supply events
+-------------------------------------------------------
+
+The comparator's latch drive, the shifters' shared off line with the bias
+cell's pull-up, the trim bench's starts, the nodesets and step caps, and the
+logic_loss bench were reviewed by a reviewer with no part in them, from the
+netlists and from hand reruns of the CI run's decks at tt, ss_cold and
+ff_hot, with and without the changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 62
+     - With each shifter's 37 fF to vdd removed, the shared ``logic_off``
+       line rose only once the bias cell had started. During a 10 us vdd
+       ramp with vddd absent it reached 1 V at 6.0 us (vdd 1.98 V) against
+       3.2 us before, the latches resolved at random, and at ss_cold
+       equalize_h reached 1.05 V with vdd at 1.30 V and the supply current
+       peaked at 121 uA. The sequence deck stopped on 'timestep too small'
+       at 3.5 us on tt sample 1 at its 20 ns step, which the 100 ns step cap
+       then in the bench hid, and a 1 us ramp stopped at any step.
+     - serious
+     - The 37 fF per shifter is back, so the line follows the ramp. The
+       pull-up is 165 nA so that it still lifts the row's 0.35 pF within a
+       few microseconds when vddd is lost. The sequence bench runs at its
+       20 ns step again.
+     - rows sequence_ramp_lines and sequence_ramp_supply (from vdd at 1 V
+       on the ramp, five samples at three corners; the first cut gives
+       80.5 % and 122 uA at ss_cold sample 1); rows logic_loss_cal_low and
+       logic_loss_output

@@ -356,13 +356,22 @@ Logic supply lost during calibration
 With vdd up, a loss of vddd during calibration left ``cal_h`` high until the
 leakage of the held-off PMOS lifted ``logic_off`` against its 37 fF. That
 took up to a millisecond at ff_hot and longer at ss_cold, so the comparator
-stayed powered and OUT received nothing. The PMOS and the capacitor were
-removed from the shifter. The bias cell now sources about 55 nA into one
-``logic_off`` line that the row of nine shifters shares (1/20 of its 1 uA
-PMOS reference, cascoded), and each shifter's vddd-gated NMOS still sinks
-over a hundred times that at ss_cold. The logic_loss bench drops vddd during
-calibration: ``cal_h`` falls within 1.3 us and OUT is back within 1 % within
-2.5 us at tt, ss_cold and ff_hot (extracted core, schematic shifters).
+stayed powered and OUT received nothing. The leaking PMOS was removed from
+the shifter. The bias cell now sources about 165 nA into one ``logic_off``
+line that the row of nine shifters shares (3/20 of its 1 uA PMOS reference,
+cascoded), and each shifter's vddd-gated NMOS still sinks about forty times
+that at ss_cold. The logic_loss bench drops vddd during calibration and
+holds ``cal_h`` and the output to 10 us.
+
+The first cut also removed each shifter's 37 fF to vdd and sourced 55 nA.
+The line then rose only once the bias cell had started, so during a vdd ramp
+with vddd absent the latches resolved at random. On a 10 us ramp at ss_cold
+equalize_h reached 1.05 V with vdd at 1.30 V and the supply current peaked
+at 122 uA, and one sequence run at tt stopped on 'timestep too small' at
+3.5 us, which a 100 ns step cap in that bench had hidden. The capacitors are
+back, the step cap is gone, and the pull-up is three times larger so that
+it still lifts the row's 0.35 pF within a few microseconds. Two rows now
+hold the true lines and the supply current from vdd at 1 V on the ramp.
 
 The weak-inversion mirror's first cuts
 --------------------------------------

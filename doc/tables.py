@@ -48,6 +48,8 @@ PROJECT_ROWS = (
     ("sequence_cal_low", "cal_h while vddd is absent", "percent of vdd, {samples} mismatch samples"),
     ("sequence_lines_low", "Other true control lines while vddd is absent", "percent of vdd, {samples} mismatch samples"),
     ("sequence_output", "Output error from 50 us after vddd rises", "1 uA, against the run-mode operating point at code 16, {samples} mismatch samples"),
+    ("sequence_ramp_lines", "True control lines during the vdd ramp", "from vdd at 1 V until vddd rises, percent of vdd at the moment, {samples} mismatch samples"),
+    ("sequence_ramp_supply", "Supply current during the vdd ramp", "from vdd at 1 V until vddd rises, 1 uA, {samples} mismatch samples"),
     ("logic_loss_cal_low", "cal_h low after vddd is lost", "vdd up, in calibration, from the start of a 1 us fall of vddd"),
     ("logic_loss_output", "Output back after vddd is lost", "within 1 % of the run-mode operating point at code 0, from the start of the fall"),
     ("decision_noise", "Comparator decision noise", "1 uA in calibration, rms, estimated from .noise"),

@@ -314,8 +314,8 @@ C {lab_wire.sym} 2220 245 0 1 {name=l25 lab=nx5}
 C {lab_wire.sym} 2640 -250 0 1 {name=l26 lab=px5}
 C {lab_wire.sym} 3060 -250 0 1 {name=l27 lab=px6}
 C {lab_wire.sym} 3060 240 0 1 {name=l28 lab=ncl}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3880 -300 0 0 {name=MP13 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {about 55 nA onto the shifters' logic_off line, 1/20 of the reference} 3950 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3880 -300 0 0 {name=MP13 l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about 165 nA onto the shifters' logic_off line, 3/20 of the reference, to lift the row's 0.35 pF within a few us} 3950 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3880 -150 0 0 {name=MP14 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {cascode at vcp} 3950 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3900 -370 0 1 {name=l29 lab=vdd}

@@ -150,3 +150,7 @@ C {lab_pin.sym} 1460 50 0 0 {name=l7 lab=vddd}
 C {lab_pin.sym} 1520 120 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} 1820 -20 0 1 {name=l9 lab=h}
 C {lab_pin.sym} 1820 120 0 1 {name=l10 lab=vss}
+N 1640 -20 1640 10 {lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1640 -50 0 0 {name=C1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1640 10 0 1 {name=l6 lab=vdd}
+T {37 fF to vdd lifts the shared line with a vdd ramp, before the bias cell's pull-up has started} 1660 -150 0 0 0.2 0.2 {}

@@ -308,3 +308,17 @@ name = "logic_loss_output"
 figure = "logic_loss.out_back_us"
 max = 10
 unit = "us"
+
+[[spec]]
+name = "sequence_ramp_lines"
+figure = "sequence.ramp_line_peak_pct"
+max = 5
+unit = "%"
+samples = 2
+
+[[spec]]
+name = "sequence_ramp_supply"
+figure = "sequence.ramp_supply_peak_ua"
+max = 100
+unit = "uA"
+samples = 2
