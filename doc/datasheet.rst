@@ -108,7 +108,7 @@ Electrical characteristics
 --------------------------
 
 The figures below come from one run of ``.ci/run`` on a clean clone of commit
-cb1b071, named CI, which took 931 s on 8 cores and ended SIGNOFF PASS on
+f780776, named CI, which took 808 s on 8 cores and ended SIGNOFF PASS on
 both configurations. That run simulated the three core leaves from their folded Magic extraction
 and the bias cell, comparator and level shifters from their schematics with
 estimated wire loads, which the Source column calls "extracted core". The
@@ -208,14 +208,15 @@ vdd and vddd may come up in either order. While vddd is absent every level
 shifter holds its true output low, so the channel rests in run mode in the
 low range at code 0 with the comparator off. With vdd up and vddd at 0 V the
 supply current is 6.9 to 7.2 uA and the highest control line stays under
-0.002 % of vdd. From 50 us after vddd rises the output is within 0.0005 % of
+0.002 % of vdd. During a 10 us vdd ramp, from vdd at 1 V on, the control
+lines stay under 0.03 % of vdd and the supply current under 9.9 uA. From 50 us after vddd rises the output is within 0.0005 % of
 the run-mode operating point at the same code (sequence bench, five mismatch
 samples at each corner, extracted core and schematic shifters, CI).
 
 If vddd is lost while vdd stays up, even during a calibration, the bias cell's
 165 nA pull-up on the shifters' shared off line returns them to the same state.
-``cal_h`` is low within 1.29 us and the output is back within 1 % of the
-run-mode output at code 0 within 2.52 us of the start of a 1 us fall of vddd
+``cal_h`` is low within 2.99 us and the output is back within 1 % of the
+run-mode output at code 0 within 4.01 us of the start of a 1 us fall of vddd
 (logic_loss bench at tt, ss_cold and ff_hot, extracted core and schematic
 shifters, CI).
 

@@ -75,9 +75,9 @@ channel by `make cal` is recorded in [doc/calibration.rst](doc/calibration.rst).
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-cb1b071 (named "CI" in the tables), which took 931 s on 8 cores and 104.7
-CPU-minutes (33.9 of them in the trim bench's 120 runs, and no bench run
-over 6 minutes) and ended SIGNOFF PASS on both `signoff/wacrssi.toml` and
+f780776 (named "CI" in the tables), which took 808 s on 8 cores and 92.6
+CPU-minutes (25.9 of them in the trim bench's 120 runs, and no bench run
+over 5 minutes) and ended SIGNOFF PASS on both `signoff/wacrssi.toml` and
 `signoff/core.toml`. In every bench of `signoff/wacrssi.toml` the three core
 leaves (rgc_input, mirror and trim_array) are simulated from their folded
 Magic extractions and the bias cell, comparator and level shifters from their
@@ -99,16 +99,16 @@ value of every row from the same run.
 | settling_low: 100 nA to 1 uA from 2 pF, to 1 % | 10 us | 3.97 us | ff_hot | extracted core, CI, settle bench |
 | settling_high: 10 to 100 uA from 2 pF, to 1 % | 1 us | 0.835 us | ff_hot | extracted core, CI, settle bench |
 | zero_input_output: untrimmed, both ranges | 5 nA | 0.71 nA | ff_hot | extracted core, CI, zero bench |
-| quiescent_current: zero input, comparator off, the 1 uA of IBIAS included | 100 uA | 5.08 uA | tt | extracted core, CI, iq bench |
+| quiescent_current: zero input, comparator off, the 1 uA of IBIAS included | 100 uA | 5.18 uA | tt | extracted core, CI, iq bench |
 | loop_phase_margin: 50 nA to 100 uA, both ranges, 0.5 and 2 pF | 45 deg | 61.8 deg | ff_hot, 2 pF | extracted core, CI, loop bench |
-| startup: output within 1 % after a 10 us supply ramp | 50 us | 24.4 us | ss_cold | extracted core, CI, startup bench |
+| startup: output within 1 % after a 10 us supply ramp | 50 us | 25.2 us | ss_cold | extracted core, CI, startup bench |
 | model_gain: the model's gain against the transistors at 1 uA, low range | 1 % | 0.086 % | ff_hot | model fitted to the extracted core, CI, model bench |
 | logic_bench: search testbench failures, deciding on the real-number model | 0 | 0 | Icarus | RTL and model, CI, logic bench |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus | RTL, CI, logic bench |
 | flow_violations: routing, antenna and design-rule violations after the stock flow | 0 | 0 | slow and fast Liberty | trim_sar routed, CI, flow bench |
 | flow_setup_slack: worst setup slack, 5 % derate | 0 ns | 298.9 ns | slow and fast Liberty | trim_sar routed, CI, flow bench |
 | flow_hold_slack: worst hold slack, 5 % derate | 0 ns | 0.120 ns | fast Liberty | trim_sar routed, CI, flow bench |
-| input_noise (stretch): 1 kHz to 1 MHz at 100 nA, 2 pF | 1 nA | 1.066 nA, missed | ss_cold | extracted core, CI, noise bench (estimate from .noise, the bench's reference mirrors included) |
+| input_noise (stretch): 1 kHz to 1 MHz at 100 nA, 2 pF | 1 nA | 1.065 nA, missed | ss_cold | extracted core, CI, noise bench (estimate from .noise, the bench's reference mirrors included) |
 | trimmed gain, 0.5 % (stretch), both ranges | 0.5 % | 0.30 % | ss_cold, sample 14 | extracted core, CI, trim bench |
 
 The project's own rows hold the design to cases that the specification's rows
@@ -125,10 +125,12 @@ do not reach.
 | g_leakage: current out of G through the idle units, low range at 50 nA | 50 pA | 10.2 pA | ff_hot | extracted core, CI, mirror_op bench |
 | unit_inversion, output_inversion: inversion coefficient at 2 uA a unit | 0.1 | 0.093 | ss_cold | extracted core, CI, mirror_op bench |
 | sequence_supply: supply current with vdd up and vddd at 0 V, 5 samples | 100 uA | 7.15 uA | ff_hot, sample 5 | extracted core, CI, sequence bench |
-| sequence_cal_low, sequence_lines_low: control lines while vddd is absent, percent of vdd | 5 % | 0.0016 % | ff_hot, sample 3 | extracted core, CI, sequence bench |
+| sequence_cal_low, sequence_lines_low: control lines while vddd is absent, percent of vdd | 5 % | 0.0016 % | ff_hot, sample 5 | extracted core, CI, sequence bench |
 | sequence_output: output from 50 us after vddd rises against the run-mode operating point | 1 % | 0.0005 % | tt, sample 3 | extracted core, CI, sequence bench |
-| logic_loss_cal_low: cal_h low after vddd falls during calibration, vdd up | 10 us | 1.29 us | ff_hot | extracted core, CI, logic_loss bench |
-| logic_loss_output: output back within 1 % of the run-mode operating point at code 0 | 10 us | 2.52 us | ff_hot | extracted core, CI, logic_loss bench |
+| sequence_ramp_lines: true control lines during the 10 us vdd ramp, from vdd at 1 V, percent of vdd at the moment | 5 % | 0.026 % | ff_hot, sample 1 | extracted core, CI, sequence bench |
+| sequence_ramp_supply: supply current during the same ramp | 100 uA | 9.87 uA | ff_hot, sample 5 | extracted core, CI, sequence bench |
+| logic_loss_cal_low: cal_h low after vddd falls during calibration, vdd up | 10 us | 2.99 us | ss_cold | extracted core, CI, logic_loss bench |
+| logic_loss_output: output back within 1 % of the run-mode operating point at code 0 | 10 us | 4.01 us | ss_cold | extracted core, CI, logic_loss bench |
 | decision_noise: noise at the summing node over the comparator's bandwidth, rms | 0.25 LSB | 0.040 LSB | tt | extracted core, CI, decision_noise bench (estimate from .noise) |
 | sum_peak: comparator's summing node over the whole calibration, percent of vdd | 103 % | 100.3 % | ss_cold | extracted core, CI, channel bench |
 | trim_span_bottom: codes from code 2 with IREF_CAL at 0.93 uA, both ranges | 1 | 1 | every corner | extracted core, CI, trim_span bench |
@@ -138,7 +140,7 @@ do not reach.
 | trim_dnl: largest distance of a one-code trim step from the mean step, both ranges, no mismatch | 0.25 LSB | 0.073 LSB | ss_cold | model run at all 32 codes, fitted to the extracted core, CI, model bench |
 | half_element_low, half_element_high: gain given up by the half-LSB element in calibration | 0.4 to 0.6 LSB | 0.514 to 0.530 LSB | ff_hot (highest) | model fitted to the extracted core, CI, model bench |
 | model_points: model against the transistors at the fitted codes and in calibration | 0.1 % | 0.060 % | ff_hot | model and extracted core, CI, model bench |
-| model_zero: model against the transistors at zero input | 0.001 nA | 3e-11 nA | tt | model and extracted core, CI, model bench |
+| model_zero: model against the transistors at zero input | 0.001 nA | 3e-11 nA | ss_cold | model and extracted core, CI, model bench |
 | model_settling: model's 1 % settling time against the transistors' | 2 % | 0.16 % | ss_cold | model and extracted core, CI, model bench |
 | comparator_high_level: comparator output high, percent of vddd | at least 90 % | 100 % | every corner | extracted core, CI, cmp_level bench |
 | comparator_peak: comparator output peak, percent of vddd | 110 % | 105.0 % | ss_cold | extracted core, CI, cmp_level bench |
@@ -175,10 +177,10 @@ at every corner: with IREF_CAL at 0.93 and 1.07 uA the search ended on codes
 2 to 3 and on code 30, inside the span and never at an end stop, so the span
 covers at least -7 % to +7 % of gain error.
 
-CI's 104.7 CPU-minutes are within its 120 CPU-minute aim, so a 2-core
-machine needs about an hour. The longest bench run is the whole channel at
-ss_cold (6 minutes), and the whole channel's seven runs (three corners and
-four mismatch draws at tt) take 28 of the 104.7 minutes.
+CI's 92.6 CPU-minutes are within its 120 CPU-minute aim, so a 2-core
+machine needs about 50 minutes. The longest bench run is the whole channel
+(4.5 minutes), and the whole channel's seven runs (three corners and four
+mismatch draws at tt) take 22 of the 92.6 minutes.
 
 ## Testbenches
 
