@@ -717,7 +717,7 @@ area are answered with the margins and the drawn cell.
        runs. The bench and trim_span write their own CPU seconds. The
        recovery records cap their step at 50 and 100 ns instead of their
        10 ns print step.
-     - the trim bench's CPU time printed by ``.ci/run`` (33.9 of CI's 104.7
+     - the trim bench's CPU time printed by ``.ci/run`` (25.9 of CI's 92.6
        CPU-minutes)
 
 Findings on the changes for CI's cost and supply events

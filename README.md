@@ -40,7 +40,7 @@ whole channel by its own search at tt, ss_cold and ff_hot, and rewrites
 [doc/calibration.rst](doc/calibration.rst). It prints a line as each corner
 starts and ends, and a run on 8 cores took 6.4 minutes. `make test` builds
 the same and runs the project's own tests and the search's logic testbench.
-The sign-off, `signoff run signoff/wacrssi.toml`, takes about 15 minutes on 8
+The sign-off, `signoff run signoff/wacrssi.toml`, takes about 13 minutes on 8
 cores and is run by `bash .ci/run` together with the tests.
 
 ## Operation
