@@ -317,7 +317,7 @@ C {lab_wire.sym} 3060 240 0 1 {name=l28 lab=ncl}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3880 -300 0 0 {name=MP13 l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {about 165 nA onto the shifters' logic_off line, 3/20 of the reference, to lift the row's 0.35 pF within a few us} 3950 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3880 -150 0 0 {name=MP14 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cascode at vcp} 3950 -120 0 0 0.2 0.2 {}
+T {cascode at vcp, small since it only has to stay saturated at 165 nA} 3950 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3900 -370 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 3920 -150 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 3840 -300 0 0 {name=l31 lab=pbot}

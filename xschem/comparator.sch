@@ -549,7 +549,8 @@ C {lab_pin.sym} -70 350 0 1 {name=l57 lab=equalize_b}
 C {lab_pin.sym} -70 380 0 1 {name=l58 lab=strobe_h}
 C {lab_pin.sym} -70 410 0 1 {name=l59 lab=strobe_b}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2440 -420 0 0 {name=MP20 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {latch input: the pair's low level is its tail, at the first latch inverter's trip point, so this stage gives the latch a full swing} 2500 -475 0 0 0.2 0.2 {}
+T {latch input: the pair's low level is its tail, at the first latch inverter's trip point, so this stage gives the latch a full swing;} 2500 -475 0 0 0.2 0.2 {}
+T {2 by 1 um trips near vdd - 0.85 V against MN19's 1 uA, which copies the other nbias loads} 2500 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 -300 0 0 {name=MN19 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 -420 0 0 {name=l60 lab=stage2}
 C {lab_pin.sym} 2400 -300 0 0 {name=l61 lab=nbias}
@@ -566,4 +567,5 @@ N 2700 -420 2720 -420 {lab=cal_h}
 C {lab_pin.sym} 2700 -420 0 0 {name=l66 lab=cal_h}
 N 2760 -390 2760 -360 {lab=latch_in}
 C {lab_pin.sym} 2760 -360 0 1 {name=l67 lab=latch_in}
-T {holds latch_in at vdd while the comparator is off, so the latch has a defined input while the supplies ramp} 2800 -400 0 0 0.2 0.2 {}
+T {holds latch_in at vdd while the comparator is off, so the latch has a defined input while the supplies ramp;} 2800 -400 0 0 0.2 0.2 {}
+T {1 by 1 um like the other cal switches, off in calibration} 2800 -375 0 0 0.2 0.2 {}

@@ -142,7 +142,7 @@ C {lab_wire.sym} 520 -50 0 0 {name=l1 lab=ab}
 C {lab_wire.sym} 760 -20 0 0 {name=l2 lab=hb}
 C {lab_wire.sym} 960 0 0 0 {name=l3 lab=h}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 50 0 0 {name=MN6 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {pulls logic_off low once vddd is up, 6 uA at ss_cold against the bias cell's 58 nA} 1360 160 0 0 0.2 0.2 {}
+T {pulls logic_off low once vddd is up, 6 uA at ss_cold, forty times the bias cell's 165 nA} 1360 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 50 0 0 {name=MN7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {holds h low without vddd, so y is low and yb high;} 1860 100 0 0 0.2 0.2 {}
 T {outruns MP3 while hb is still rising, and adds under 0.1 ns to a switch} 1860 125 0 0 0.2 0.2 {}
