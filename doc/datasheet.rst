@@ -192,7 +192,9 @@ A part is calibrated once, at 27 C on the test floor. The trim bench at tt
 searches each sample at 27 C and measures the same codes at -40 and 85 C.
 The largest error after that one calibration is 0.79 % at the calibration
 currents and 0.89 % over both ranges (20 samples, vout 1.3 and 1.7 V,
-extracted core, CI), within the 1.5 % goal of the stretch row drift_range.
+extracted core, CI), so the 0.5 % stretch goal is missed after that one
+calibration. Both figures are within the 1.5 % goal of the stretch row
+drift_range.
 
 The untrimmed errors of the samples spread from -2.9 % to +2.0 % in the low
 range and from -2.2 % to +1.7 % in the high range (the table above), and the

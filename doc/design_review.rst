@@ -756,3 +756,22 @@ ff_hot, with and without the changes.
        on the ramp, five samples at three corners; the first cut gives
        80.5 % and 122 uA at ss_cold sample 1); rows logic_loss_cal_low and
        logic_loss_output
+
+Findings on the documents
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 63
+     - The 0.5 % trim goal read as met, yet codes held from 27 C reach
+       0.79 % at -40 and 85 C.
+     - minor
+     - Rows say searched at the corner. The miss is pending.
+     - row drift_range (trim bench at tt)

@@ -18,8 +18,8 @@ LEAVES = ("rgc_input", "mirror", "trim_array")
 # row, parameter, conditions ({samples} is filled from the run)
 SPECIFICATION_ROWS = (
     ("main", "Gain error, whole channel", "after calibration by the search, worst of 1 uA (low range) and 50 uA (high range)"),
-    ("gain_error_trimmed_low", "Gain error after trim, low range", "1 uA, {samples} mismatch samples, vout 1.3 and 1.7 V"),
-    ("gain_error_trimmed_high", "Gain error after trim, high range", "50 uA, {samples} mismatch samples, vout 1.3 and 1.7 V"),
+    ("gain_error_trimmed_low", "Gain error after trim, low range", "1 uA, {samples} mismatch samples, searched at the same corner, vout 1.3 and 1.7 V"),
+    ("gain_error_trimmed_high", "Gain error after trim, high range", "50 uA, {samples} mismatch samples, searched at the same corner, vout 1.3 and 1.7 V"),
     ("input_shift", "Input node movement", "50 nA to 100 uA, both ranges"),
     ("nonlinearity_low", "Deviation from the best-fit line, low range", "50 nA to 2 uA, percent of reading, vout 1.3 and 1.7 V"),
     ("nonlinearity_high", "Deviation from the best-fit line, high range", "2 to 100 uA, percent of reading, vout 1.3 and 1.7 V"),
@@ -312,7 +312,7 @@ def electrical_rows(rows, run, corners, config):
         status = status_text(name, verdicts)
         if stretch:
             limit += f" (stretch {limit_text(config[stretch])})"
-            status += f", stretch {status_text(stretch, verdicts)}"
+            status += f", stretch {status_text(stretch, verdicts)} when searched at the corner"
         elif row.get("stretch"):
             limit += " (stretch)"
         if name not in values:

@@ -76,8 +76,8 @@ class Electrical(Generated):
     def test_typical_of_samples_is_their_mean(self):
         _, written, _ = self.run_tables()
         cells = cells_of(written["electrical.rst"], "Gain error after trim, low range")
-        self.assertEqual(cells[1], "1 uA, 2 mismatch samples, vout 1.3 and 1.7 V")
-        self.assertEqual(cells[2:9], ["0.05", "0.3", "0.45", "\u2264 1.5 (stretch \u2264 0.5)", "%", "met, stretch met",
+        self.assertEqual(cells[1], "1 uA, 2 mismatch samples, searched at the same corner, vout 1.3 and 1.7 V")
+        self.assertEqual(cells[2:9], ["0.05", "0.3", "0.45", "\u2264 1.5 (stretch \u2264 0.5)", "%", "met, stretch met when searched at the corner",
                                       "extracted core, trim bench, case"])
 
     def test_typical_corner_alone_and_pending_rows(self):
