@@ -118,7 +118,8 @@ and ff_hot (ff, 3.6 V, 85 C, fast passives).
 Min and Max are the least and greatest value over the three corners and
 every listed condition and mismatch sample. Typ is taken at tt, as the mean
 over the mismatch samples where a row has them and otherwise as the worst of
-the conditions. A dash marks a row that the specification sets at tt alone.
+the conditions. A dash marks a row set at tt alone without mismatch samples,
+and a row at tt with samples gives their least and greatest.
 Limits are the specification's, and the stretch limits are its goals, which
 gate nothing. Status is the sign-off's verdict on the row in that run.
 
@@ -180,7 +181,10 @@ Over the 20 samples at the three corners and vout 1.3 and 1.7 V (extracted
 core, CI) the largest gain error anywhere in a range is 0.58 % in the low
 range and 0.40 % in the high range (both at ss_cold), against 0.30 % and
 0.28 % at the calibration currents alone, and the deviation from the line
-through the four points is at most 0.18 % in either range.
+through the four points is at most 0.18 % in either range. The 0.5 % stretch
+goal is therefore met over the high range and missed over the low range,
+where sample 14 reads 0.58 % at 50 nA at ss_cold (rows
+gain_error_range_high_fine and gain_error_range_low_fine).
 
 .. figure:: plot_trim_range.png
 
@@ -193,8 +197,8 @@ searches each sample at 27 C and measures the same codes at -40 and 85 C.
 The largest error after that one calibration is 0.79 % at the calibration
 currents and 0.89 % over both ranges (20 samples, vout 1.3 and 1.7 V,
 extracted core, CI), so the 0.5 % stretch goal is missed after that one
-calibration. Both figures are within the 1.5 % goal of the stretch row
-drift_range.
+calibration (row drift_calibration_fine, 7 of the 20 samples). Both figures
+are within the 1.5 % goal of the stretch row drift_range.
 
 The untrimmed errors of the samples spread from -2.9 % to +2.0 % in the low
 range and from -2.2 % to +1.7 % in the high range (the table above), and the

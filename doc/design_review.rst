@@ -771,7 +771,9 @@ Findings on the documents
      - Covered by
    * - 63
      - The 0.5 % trim goal read as met, yet codes held from 27 C reach
-       0.79 % at -40 and 85 C.
+       0.79 % and the low range 0.58 %.
      - minor
-     - Rows say searched at the corner. The miss is pending.
-     - row drift_range (trim bench at tt)
+     - Stretch rows over each range and after one calibration. Misses are
+       pending.
+     - rows gain_error_range_low_fine, gain_error_range_high_fine and
+       drift_calibration_fine (trim bench), tests/test_tables.py

@@ -40,6 +40,7 @@ PROJECT_ROWS = (
     ("deviation_range_high", "Deviation from the line after trim, high range", "the same four points, percent of reading, {samples} mismatch samples"),
     ("main_mismatch", "Gain error, whole channel, with mismatch", "after calibration by the search, worst of 1 uA and 50 uA, {samples} mismatch samples"),
     ("drift_range", "Gain error after one calibration at 27 C", "codes found at 27 C, both ranges at -40 and 85 C, {samples} mismatch samples"),
+    ("drift_calibration_fine", "Gain error at the calibration currents after one calibration at 27 C", "1 uA and 50 uA, codes found at 27 C, at -40 and 85 C, {samples} mismatch samples"),
     ("drain_match", "Output device's drain against unit 0's", "both ranges' sweeps"),
     ("g_leakage", "Current out of G through the idle units", "low range, 50 nA"),
     ("unit_inversion", "Inversion coefficient of unit 0", "2 uA"),
@@ -73,7 +74,9 @@ LOGIC_ROWS = (
 
 # a stretch row that holds the same figure to a tighter limit is shown beside its binding row
 STRETCH_OF = {"gain_error_trimmed_low": "gain_error_trimmed_low_fine",
-              "gain_error_trimmed_high": "gain_error_trimmed_high_fine"}
+              "gain_error_trimmed_high": "gain_error_trimmed_high_fine",
+              "gain_error_range_low": "gain_error_range_low_fine",
+              "gain_error_range_high": "gain_error_range_high_fine"}
 
 TRIM_KEYS = ("gain_error_low_pct", "gain_error_high_pct", "untrimmed_low_pct", "untrimmed_high_pct",
              "code_low", "code_high", "transient_trials")
@@ -260,7 +263,7 @@ def limit_text(row):
 
 
 def row_figures(name, values, config_row, corners):
-    """Least, typical and greatest of a row, as numbers (None where the row is set at tt alone).
+    """Least, typical and greatest of a row, as numbers (None where the row is set at tt alone without samples).
 
     Typical is the mean over the tt samples for a row with mismatch samples,
     and otherwise the worst over the tt conditions.
@@ -282,7 +285,7 @@ def row_figures(name, values, config_row, corners):
         typ = min(typical)
     else:
         typ = max(typical)
-    if list(wanted) == ["tt"]:
+    if list(wanted) == ["tt"] and "samples" not in config_row:
         return None, typ, None
     return min(every), typ, max(every)
 

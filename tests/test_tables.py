@@ -94,6 +94,21 @@ class Electrical(Generated):
         cells = cells_of(written["electrical.rst"], "Recovery from darkness to 50 nA")
         self.assertEqual(cells[2:8], ["23", "30", "36", "\u2264 20 (stretch)", "us", "missed"])
 
+    def test_stretch_beside_a_range_row_is_met_or_missed_on_its_own(self):
+        _, written, _ = self.run_tables()
+        text = written["electrical.rst"]
+        self.assertEqual(cells_of(text, "Gain error after trim over the low range")[2:8],
+                         ["0.33", "0.345", "0.56", "\u2264 1.5 (stretch \u2264 0.5)", "%",
+                          "met, stretch missed when searched at the corner"])
+        self.assertEqual(cells_of(text, "Gain error after trim over the high range")[7],
+                         "met, stretch met when searched at the corner")
+
+    def test_row_at_tt_alone_with_samples_gives_their_spread(self):
+        _, written, _ = self.run_tables()
+        cells = cells_of(written["electrical.rst"], "Gain error at the calibration currents after one calibration at 27 C")
+        # least and greatest over the samples, since the worst sample is the figure that counts
+        self.assertEqual(cells[2:8], ["0.55", "0.58", "0.61", "\u2264 0.5 (stretch)", "%", "missed"])
+
     def test_schematic_when_the_folded_leaves_were_not_read(self):
         def schematic(folder):
             path = os.path.join(folder, "report.json")

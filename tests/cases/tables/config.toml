@@ -234,6 +234,31 @@ stretch = true
 corners = ["tt"]
 
 [[spec]]
+name = "drift_calibration_fine"
+figure = "trim.drift_cal_pct"
+max = 0.5
+unit = "%"
+samples = 2
+stretch = true
+corners = ["tt"]
+
+[[spec]]
+name = "gain_error_range_low_fine"
+figure = "trim.gain_error_range_low_pct"
+max = 0.5
+unit = "%"
+samples = 2
+stretch = true
+
+[[spec]]
+name = "gain_error_range_high_fine"
+figure = "trim.gain_error_range_high_pct"
+max = 0.5
+unit = "%"
+samples = 2
+stretch = true
+
+[[spec]]
 name = "drain_match"
 figure = "input_dc.drain_match_mv"
 max = 20

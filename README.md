@@ -109,8 +109,10 @@ value of every row from the same run.
 | flow_setup_slack: worst setup slack, 5 % derate | 0 ns | 298.9 ns | slow and fast Liberty | trim_sar routed, CI, flow bench |
 | flow_hold_slack: worst hold slack, 5 % derate | 0 ns | 0.120 ns | fast Liberty | trim_sar routed, CI, flow bench |
 | input_noise (stretch): 1 kHz to 1 MHz at 100 nA, 2 pF | 1 nA | 1.065 nA, missed | ss_cold | extracted core, CI, noise bench (estimate from .noise, the bench's reference mirrors included) |
-| trimmed gain, 0.5 % (stretch), both ranges, searched at each corner | 0.5 % | 0.30 % | ss_cold, sample 14 | extracted core, CI, trim bench |
-| trimmed gain, 0.5 % (stretch), both ranges, after the one calibration at 27 C | 0.5 % | 0.79 %, missed | tt at -40 and 85 C | extracted core, CI, trim bench (drift_range) |
+| trimmed gain, 0.5 % (stretch), both ranges, searched at each corner, at 1 uA and 50 uA | 0.5 % | 0.30 % | ss_cold, sample 14 | extracted core, CI, trim bench |
+| gain_error_range_low_fine (stretch): the same over the low range, 50 nA to 2 uA | 0.5 % | 0.58 %, missed | ss_cold, sample 14, 50 nA | extracted core, CI, trim bench |
+| gain_error_range_high_fine (stretch): the same over the high range, 2 to 100 uA | 0.5 % | 0.40 % | ss_cold, sample 8 | extracted core, CI, trim bench |
+| drift_calibration_fine (stretch): trimmed gain at 1 uA and 50 uA after the one calibration at 27 C, held at -40 and 85 C | 0.5 % | 0.79 %, missed | tt, sample 10 | extracted core, CI, trim bench |
 
 The project's own rows hold the design to cases that the specification's rows
 do not reach.
