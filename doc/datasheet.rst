@@ -108,7 +108,7 @@ Electrical characteristics
 --------------------------
 
 The figures below come from one run of ``.ci/run`` on a clean clone of commit
-f780776, named CI, which took 808 s on 8 cores and ended SIGNOFF PASS on
+8a60a77, named CI, which took 825 s on 8 cores and ended SIGNOFF PASS on
 both configurations. That run simulated the three core leaves from their folded Magic extraction
 and the bias cell, comparator and level shifters from their schematics with
 estimated wire loads, which the Source column calls "extracted core". The

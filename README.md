@@ -75,8 +75,8 @@ channel by `make cal` is recorded in [doc/calibration.rst](doc/calibration.rst).
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-f780776 (named "CI" in the tables), which took 808 s on 8 cores and 92.6
-CPU-minutes (25.9 of them in the trim bench's 120 runs, and no bench run
+8a60a77 (named "CI" in the tables), which took 825 s on 8 cores and 93.2
+CPU-minutes (24.6 of them in the trim bench's 120 runs, and no bench run
 over 5 minutes) and ended SIGNOFF PASS on both `signoff/wacrssi.toml` and
 `signoff/core.toml`. In every bench of `signoff/wacrssi.toml` the three core
 leaves (rgc_input, mirror and trim_array) are simulated from their folded
@@ -180,10 +180,10 @@ at every corner: with IREF_CAL at 0.93 and 1.07 uA the search ended on codes
 2 to 3 and on code 30, inside the span and never at an end stop, so the span
 covers at least -7 % to +7 % of gain error.
 
-CI's 92.6 CPU-minutes are within its 120 CPU-minute aim, so a 2-core
+CI's 93.2 CPU-minutes are within its 120 CPU-minute aim, so a 2-core
 machine needs about 50 minutes. The longest bench run is the whole channel
-(4.5 minutes), and the whole channel's seven runs (three corners and four
-mismatch draws at tt) take 22 of the 92.6 minutes.
+(4.4 minutes at ss_cold), and the whole channel's seven runs (three corners
+and four mismatch draws at tt) take 22 of the 93.2 minutes.
 
 ## Testbenches
 
