@@ -60,6 +60,7 @@ build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 
 test: all
 	$(PYTHON) tests/run.py
+	$(PYTHON) layout/latchup.py build/layout/core.gds
 	sh benches/logic.sh
 	grep -q '^failures = 0$$' build/logic/logic.log
 	grep -q '^unknown_outputs = 0$$' build/logic/logic.log

@@ -322,7 +322,7 @@ block without the chip's fill cannot meet, and those are not counted.
 Area
 ----
 
-The drawn core is 398.2 um by 595.4 um, 237,120 um2 as the kit's DRC
+The drawn core is 398.2 um by 596.6 um, 237,610 um2 as the kit's DRC
 measures it in the core's sign-off (CI), over the plan's 0.15 mm2 because the
 weak-inversion units have six times the gate area of the first ones. Its layout is described in ``doc/layout.rst``.
 The bias cell, the comparator, the level shifters and trim_sar are not drawn,

@@ -777,3 +777,28 @@ Findings on the documents
        pending.
      - rows gain_error_range_low_fine, gain_error_range_high_fine and
        drift_calibration_fine (trim bench), tests/test_tables.py
+
+Findings on the drawn core's latch-up distance
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 64
+     - The lower 22 um of the mirror's tail row, 119 um of 29.7 um fingers,
+       lay up to 42.5 um from a substrate tie, against the kit's 20 um from
+       any part of N+ diffusion (LU.b). The kit's deck judges a diffusion as
+       a whole and passed it.
+     - serious
+     - A substrate tie runs below and above the tail row. Every part of the
+       core's N+ diffusion is within 16.0 um of a tie.
+     - ``layout/latchup.py`` on the drawn core in ``make test``,
+       ``tests/test_latchup.py`` with the planted
+       ``tests/faults/untied_tail.patch`` (42.5 um, caught), and DRC and LVS
+       of the core cell

@@ -416,3 +416,9 @@ Slips in the redrawn mirror
   PMOS farther than 20 um from a well tie, and block lines farther than
   20 um from a substrate tap. The straps are taller, a well tie runs along
   the top of the PMOS row, and blocks have a tap every few lines.
+- The tail row's 29.7 um fingers had no substrate tie below them, and the
+  nearest above was the rail over the first dummy row, so their lower part
+  lay up to 42.5 um from a tie against LU.b's 20 um. The kit's deck passes a
+  diffusion once any part of it is within reach, so the core's DRC passed.
+  A tie now runs along each side of the row, and ``layout/latchup.py`` judges
+  every part of the N+ diffusion in ``make test``.

@@ -1348,8 +1348,8 @@ proc mirror_row_gap {below above} {
         bar,rail {return [expr {0.79 + $offset2}]}
         rail,bar {return [expr {0.79 + $offset1}]}
         bar,bare - bare,bar {return 0.85}
-        rail,bare {return [expr {$offset1 + 0.58}]}
-        bare,rail {return [expr {$offset2 + 0.58}]}
+        rail,bare {return [expr {$offset1 + 0.67}]}
+        bare,rail {return [expr {$offset2 + 0.67}]}
         default {return 0.61}
     }
 }
@@ -1622,9 +1622,12 @@ proc draw_mirror {} {
     lappend sequence [concat $dummy_row mirrored]
 
     # vertical plan
+    # Substrate ties run below and above the tail row, 0.86 um from its diffusion. A 29.7 um
+    # finger with a tie on one side only is partly beyond the 20 um latch-up distance (LU.b).
     set y_tail 0.7
     set tail_top [expr {$y_tail + $tail_w}]
-    set previous [list bar 0]
+    set tail_tie 0.86
+    set previous [list rail $tail_tie]
     set edge $tail_top
     set bases {}
     foreach row $sequence {
@@ -1884,6 +1887,25 @@ proc draw_mirror {} {
     mirror_rect m1 [expr {$x_gl - 0.15}] [expr {$y + $tail_w + 0.14}] $xb [expr {$y + $tail_w + 0.42}]
     mirror_stack $x_gl [expr {$y + $tail_w + 0.28}]
     dict set trunk_bottom west_gl [expr {$y + $tail_w + 0.28 - 0.25}]
+
+    # tail row ties
+    # The lower tie reaches the source contact columns on metal1 from the fourth column on,
+    # clear of the gate pad of the g finger. The upper one reaches the west vss trunk, because
+    # the gl bar lies between it and the row.
+    set x_tail_end [expr {$x_array + $tail_count * $tail_pitch}]
+    foreach yc [list [expr {$y - $tail_tie}] [expr {$y + $tail_w + $tail_tie}]] {
+        mirror_rect hvpsd [expr {$x_array - 0.2}] [expr {$yc - 0.16}] [expr {$x_tail_end + 0.2}] [expr {$yc + 0.16}]
+        mirror_rect hvpsc [expr {$x_array - 0.1}] [expr {$yc - 0.08}] [expr {$x_tail_end + 0.1}] [expr {$yc + 0.08}]
+    }
+    set yc [expr {$y - $tail_tie}]
+    mirror_rect m1 [expr {$x_array - 0.1}] [expr {$yc - 0.15}] [expr {$x_tail_end + 0.2}] [expr {$yc + 0.15}]
+    for {set k 3} {$k <= $tail_count} {incr k 2} {
+        set x [expr {$x_array + $k * $tail_pitch}]
+        mirror_rect m1 [expr {$x - 0.13}] $yc [expr {$x + 0.13}] [expr {$y + 0.3}]
+    }
+    set yc [expr {$y + $tail_w + $tail_tie}]
+    mirror_rect m1 [expr {$x_vss - 0.15}] [expr {$yc - 0.15}] [expr {$x_tail_end + 0.2}] [expr {$yc + 0.15}]
+    mirror_stack $x_vss $yc
 
     # cascode row, drain strap above and source pads below
     set y $y_cascode

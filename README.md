@@ -39,7 +39,8 @@ make test
 whole channel by its own search at tt, ss_cold and ff_hot, and rewrites
 [doc/calibration.rst](doc/calibration.rst). It prints a line as each corner
 starts and ends, and a run on 8 cores took 6.4 minutes. `make test` builds
-the same and runs the project's own tests and the search's logic testbench.
+the same and runs the project's own tests, the search's logic testbench and
+the drawn core's latch-up distance check (`layout/latchup.py`).
 The sign-off, `signoff run signoff/wacrssi.toml`, takes about 13 minutes on 8
 cores and is run by `bash .ci/run` together with the tests.
 
@@ -167,8 +168,11 @@ The drawn core itself, in `signoff/core.toml`, passes the kit's DRC and LVS
 against `netlist/core.spice`, its planted layout fault is caught by LVS, and
 its own row core_input_shift reads at most 4.42 mV (ff_hot) on the
 per-finger extraction, eleven points a range (CI). The core is 398.2 um by
-595.4 um (237,120 um2), over the plan's 0.15 mm2, which signoff/pending
-records.
+596.6 um (237,610 um2), over the plan's 0.15 mm2, which signoff/pending
+records. Every part of its N+ diffusion is within 16.0 um of a substrate tie
+against the kit's 20 um (LU.b), as `layout/latchup.py` measures it in
+`make test`, which also builds the core with the planted
+`tests/faults/untied_tail.patch` and expects the check to fail (42.5 um).
 
 In the CI run the channel, simulated without mismatch, calibrated itself to
 codes 16 and 17 (low and high range) at tt, 17 and 17 at ss_cold and 16 and
