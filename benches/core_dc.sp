@@ -4,6 +4,10 @@
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/benches/reference.inc
 
+* Every node has 100 Tohm to ground, so that each range's first operating point converges from
+* zero at ss_cold. At tt, which converges without it, it moves input_shift_mv by 2 nV.
+.options rshunt=1e14
+
 .param vout=1.5
 
 vdd vdd 0 {vdd}

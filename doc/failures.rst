@@ -422,3 +422,9 @@ Slips in the redrawn mirror
   diffusion once any part of it is within reach, so the core's DRC passed.
   A tie now runs along each side of the row, and ``layout/latchup.py`` judges
   every part of the N+ diffusion in ``make test``.
+- With the tail ties drawn, Magic extracts the core's fingers in another
+  order and some with source and drain exchanged. The core bench's
+  operating point at 2 uA in the high range then no longer converged from
+  zero at ss_cold and ran for 25 minutes in CI before it was stopped. The
+  bench now puts 100 Tohm from every node to ground, and the point converges
+  by dynamic gmin stepping.
