@@ -108,7 +108,7 @@ Electrical characteristics
 --------------------------
 
 The figures below come from one run of ``.ci/run`` on a clean clone of commit
-8a60a77, named CI, which took 825 s on 8 cores and ended SIGNOFF PASS on
+e2e9110, named CI, which took 673 s on 8 cores and ended SIGNOFF PASS on
 both configurations. That run simulated the three core leaves from their folded Magic extraction
 and the bias cell, comparator and level shifters from their schematics with
 estimated wire loads, which the Source column calls "extracted core". The
@@ -222,7 +222,7 @@ samples at each corner, extracted core and schematic shifters, CI).
 If vddd is lost while vdd stays up, even during a calibration, the bias cell's
 165 nA pull-up on the shifters' shared off line returns them to the same state.
 ``cal_h`` is low within 2.99 us and the output is back within 1 % of the
-run-mode output at code 0 within 4.01 us of the start of a 1 us fall of vddd
+run-mode output at code 0 within 4.00 us of the start of a 1 us fall of vddd
 (logic_loss bench at tt, ss_cold and ff_hot, extracted core and schematic
 shifters, CI).
 

@@ -76,8 +76,8 @@ channel by `make cal` is recorded in [doc/calibration.rst](doc/calibration.rst).
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-8a60a77 (named "CI" in the tables), which took 825 s on 8 cores and 93.2
-CPU-minutes (24.6 of them in the trim bench's 120 runs, and no bench run
+e2e9110 (named "CI" in the tables), which took 673 s on 8 cores and 75.0
+CPU-minutes (19.4 of them in the trim bench's 120 runs, and no bench run
 over 5 minutes) and ended SIGNOFF PASS on both `signoff/wacrssi.toml` and
 `signoff/core.toml`. In every bench of `signoff/wacrssi.toml` the three core
 leaves (rgc_input, mirror and trim_array) are simulated from their folded
@@ -134,7 +134,7 @@ do not reach.
 | sequence_ramp_lines: true control lines during the 10 us vdd ramp, from vdd at 1 V, percent of vdd at the moment | 5 % | 0.026 % | ff_hot, sample 1 | extracted core, CI, sequence bench |
 | sequence_ramp_supply: supply current during the same ramp | 100 uA | 9.87 uA | ff_hot, sample 5 | extracted core, CI, sequence bench |
 | logic_loss_cal_low: cal_h low after vddd falls during calibration, vdd up | 10 us | 2.99 us | ss_cold | extracted core, CI, logic_loss bench |
-| logic_loss_output: output back within 1 % of the run-mode operating point at code 0 | 10 us | 4.01 us | ss_cold | extracted core, CI, logic_loss bench |
+| logic_loss_output: output back within 1 % of the run-mode operating point at code 0 | 10 us | 4.00 us | ss_cold | extracted core, CI, logic_loss bench |
 | decision_noise: noise at the summing node over the comparator's bandwidth, rms | 0.25 LSB | 0.040 LSB | tt | extracted core, CI, decision_noise bench (estimate from .noise) |
 | sum_peak: comparator's summing node over the whole calibration, percent of vdd | 103 % | 100.3 % | ss_cold | extracted core, CI, channel bench |
 | trim_span_bottom: codes from code 2 with IREF_CAL at 0.93 uA, both ranges | 1 | 1 | every corner | extracted core, CI, trim_span bench |
@@ -184,10 +184,10 @@ at every corner: with IREF_CAL at 0.93 and 1.07 uA the search ended on codes
 2 to 3 and on code 30, inside the span and never at an end stop, so the span
 covers at least -7 % to +7 % of gain error.
 
-CI's 93.2 CPU-minutes are within its 120 CPU-minute aim, so a 2-core
-machine needs about 50 minutes. The longest bench run is the whole channel
-(4.4 minutes at ss_cold), and the whole channel's seven runs (three corners
-and four mismatch draws at tt) take 22 of the 93.2 minutes.
+CI's 75.0 CPU-minutes are within its 120 CPU-minute aim, so a 2-core
+machine needs about 40 minutes. The longest bench run is the whole channel
+(3.5 minutes at ss_cold), and the whole channel's seven runs (three corners
+and four mismatch draws at tt) take 17 of the 75.0 minutes.
 
 ## Testbenches
 
