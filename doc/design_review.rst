@@ -670,7 +670,10 @@ area are answered with the margins and the drawn cell.
        converges at once (50 nA low, 2 uA high), so every other point starts
        from its neighbour. It takes about 2 minutes a corner and judges
        eleven points a range. The first point of each sweep still starts
-       from zero (``signoff/pending``, operating_points).
+       from zero (``signoff/pending``, operating_points). Every node has
+       100 Tohm to ground, so that the 2 uA point converges by dynamic gmin
+       stepping at ss_cold on every extraction so far (1.2 minutes in CI of
+       0b8e57e).
      - core.toml's core_dc rows; CI's time and CPU time printed at the end
        of ``.ci/run``
    * - 58

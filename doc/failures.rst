@@ -421,7 +421,10 @@ Slips in the redrawn mirror
   lay up to 42.5 um from a tie against LU.b's 20 um. The kit's deck passes a
   diffusion once any part of it is within reach, so the core's DRC passed.
   A tie now runs along each side of the row, and ``layout/latchup.py`` judges
-  every part of the N+ diffusion in ``make test``.
+  every part of the N+ diffusion in ``make test``. The first dummy row was
+  first spaced 0.58 um past the upper tie's centre, which put the tie's pSD
+  within 0.40 um of 51 dummy gates (pSD.j1). It now keeps 0.67 um, as the
+  rails do.
 - With the tail ties drawn, Magic extracts the core's fingers in another
   order and some with source and drain exchanged. The core bench's
   operating point at 2 uA in the high range then no longer converged from

@@ -170,8 +170,10 @@ its own row core_input_shift reads at most 4.42 mV (ff_hot) on the
 per-finger extraction, eleven points a range (CI). The core is 398.2 um by
 596.6 um (237,610 um2), over the plan's 0.15 mm2, which signoff/pending
 records. Every part of its N+ diffusion is within 16.0 um of a substrate tie
-against the kit's 20 um (LU.b), as `layout/latchup.py` measures it in
-`make test`, which also builds the core with the planted
+against the kit's 20 um (LU.b), as `layout/latchup.py` measures it on the
+drawn core's GDS in `make test` (CI). Sign-off's DRC runs the kit's deck,
+which judges each diffusion as a whole, so this script stands in for that
+rule. `make test` also builds the core with the planted
 `tests/faults/untied_tail.patch` and expects the check to fail (42.5 um).
 
 In the CI run the channel, simulated without mismatch, calibrated itself to
